@@ -1,0 +1,52 @@
+PYTHON ?= python3.11
+VENV := $(abspath .venv)
+export PATH := $(VENV)/bin:$(PATH)
+
+CONFIG := signoff/hipnel.toml
+TABLE := design/hipnel_nls.toml
+SCHEMATICS := cells/hipnel_bootsw.spice
+BENCHES := benches/bootstrap.sp
+LAYOUTS := build/gds/hipnel_bootsw.gds
+SOURCES := $(wildcard hipnel/*.py)
+
+.PHONY: all install netlists layout size report test test-v1 signoff clean
+
+all: signoff
+
+# SET-UP
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check --no-cache-dir -e '.[test]'
+	touch $@
+
+install: $(VENV)/installed
+
+# VIEWS FROM THE DEVICE TABLE
+netlists: install
+	hipnel netlist
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: $(TABLE) $(SOURCES) $(wildcard templates/magic/*) | install
+	hipnel layout
+
+# SIZING (not part of the default build)
+size: install
+	hipnel size
+	hipnel netlist
+
+report: install
+	hipnel report --output design/bootstrap_report.txt
+
+# CHECKS
+test: netlists layout
+	python3 -m pytest -q
+
+test-v1: install
+	python3 -m pytest -q tests/test_v1.py
+
+signoff: netlists layout
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,52 @@
+import argparse
+import sys
+
+from . import ROOT, bootstrap, design, kit, sizing, spice
+
+
+def netlist(arguments):
+    load = design.devices("load", arguments.table)["pullup"]
+    load_line = f"XPULLUP stage boot vdd vdd {load.kit_name} w={spice.number(load.w)} l={spice.number(load.l)}"
+    written = [spice.write(ROOT / "cells" / "hipnel_bootsw.spice", spice.render("hipnel_bootsw.spice.j2", "hipnel_bootsw", arguments.table)),
+               spice.write(ROOT / "benches" / "bootstrap.sp", spice.render("bootstrap.sp.j2", "hipnel_bootsw", arguments.table, load_line=load_line))]
+    print(*(path.relative_to(ROOT) for path in written), sep="\n")
+
+
+def size(arguments):
+    path = sizing.write_table(arguments.table)
+    print(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path)
+
+
+def report(arguments):
+    text = sizing.report(kit.corners(), arguments.table)
+    if arguments.output:
+        spice.write(arguments.output, text)
+    print(text, end="")
+
+
+def layout(arguments):
+    from . import layout as drawing
+    drawing.build(table=arguments.table)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="hipnel")
+    parser.add_argument("--table", default=design.TABLE, help="device table")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("size", help="first-cut sizes into the device table").set_defaults(run=size)
+    commands.add_parser("netlist", help="schematics and benches from the device table").set_defaults(run=netlist)
+    commands.add_parser("layout", help="Magic layout from the device table").set_defaults(run=layout)
+    told = commands.add_parser("report", help="equation (1) at every corner, with what was read from the kit")
+    told.add_argument("--output")
+    told.set_defaults(run=report)
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (design.DesignError, kit.KitError, bootstrap.BootstrapError, sizing.SizingError) as error:
+        print(f"hipnel {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

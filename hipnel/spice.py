@@ -1,0 +1,52 @@
+from pathlib import Path
+
+import jinja2
+
+from . import ROOT, design
+
+TEMPLATES = ROOT / "templates"
+
+
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def instance_lines(devices):
+    def find(name):
+        if name not in devices:
+            raise design.DesignError(f"the device table has no {name}")
+        return devices[name]
+
+    def fet(name, drain, gate, source, bulk):
+        device = find(name)
+        fingers = f" nf={device.nf}" if device.nf > 1 else ""
+        return (f"X{name.upper()} {drain} {gate} {source} {bulk} {device.kit_name} "
+                f"w={number(device.w)} l={number(device.l)}{fingers}")
+
+    def cap(name, top, bottom):
+        device = find(name)
+        return f"X{name.upper()} {top} {bottom} {device.kit_name} w={number(device.w)} l={number(device.l)}"
+
+    return {"fet": fet, "cap": cap}
+
+
+def render(template, cell, table=design.TABLE, **extra):
+    """One generated netlist or deck: the template filled with the sizes of one cell of the device table."""
+    devices = design.devices(cell, table)
+    text = environment().get_template(template).render(
+        table=Path(table).resolve().relative_to(ROOT) if Path(table).resolve().is_relative_to(ROOT) else table,
+        template=f"templates/{template}", **instance_lines(devices), devices=devices, **extra)
+    return text
+
+
+def write(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if not path.exists() or path.read_text() != text:
+        path.write_text(text)
+    return path

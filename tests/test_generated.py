@@ -1,0 +1,57 @@
+import shutil
+
+import pytest
+
+from hipnel import ROOT, cli, design, kit, sizing, spice
+
+
+def render_views(table):
+    load = design.devices("load", table)["pullup"]
+    load_line = f"XPULLUP stage boot vdd vdd {load.kit_name} w={spice.number(load.w)} l={spice.number(load.l)}"
+    return {"cells/hipnel_bootsw.spice": spice.render("hipnel_bootsw.spice.j2", "hipnel_bootsw", table),
+            "benches/bootstrap.sp": spice.render("bootstrap.sp.j2", "hipnel_bootsw", table, load_line=load_line)}
+
+
+@pytest.mark.parametrize("path", ["cells/hipnel_bootsw.spice", "benches/bootstrap.sp"])
+def test_committed_views_equal_the_rendered_ones(path):
+    assert (ROOT / path).read_text() == render_views(design.TABLE)[path], f"run 'make netlists' and commit {path}"
+
+
+@pytest.mark.ngspice
+def test_committed_device_table_equals_a_fresh_sizing(tmp_path):
+    table = tmp_path / "hipnel_nls.toml"
+    sizing.write_table(table)
+    assert table.read_text() == design.TABLE.read_text(), "run 'make size' and commit design/hipnel_nls.toml"
+
+
+@pytest.mark.ngspice
+def test_committed_report_equals_a_fresh_one():
+    report = ROOT / "design" / "bootstrap_report.txt"
+    assert report.read_text() == sizing.report(kit.corners()), "run 'make report' and commit it"
+
+
+def test_schematic_names_every_device_of_the_table():
+    text = render_views(design.TABLE)["cells/hipnel_bootsw.spice"]
+    for name in design.devices("hipnel_bootsw"):
+        assert f"\nX{name.upper()} " in text
+
+
+def test_table_without_a_device_fails(tmp_path):
+    table = tmp_path / "table.toml"
+    text = design.TABLE.read_text()
+    table.write_text(text.replace("[hipnel_bootsw.mn2]", "[hipnel_bootsw.unused]"))
+    with pytest.raises(design.DesignError, match="mn2"):
+        render_views(table)
+
+
+def test_table_with_a_garbled_size_fails(tmp_path):
+    table = tmp_path / "table.toml"
+    table.write_text(design.TABLE.read_text().replace("w = 9.4", 'w = "nine"', 1))
+    with pytest.raises(design.DesignError, match="cboost"):
+        design.devices("hipnel_bootsw", table)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(design.DesignError):
+        design.devices("hipnel_bootsw", tmp_path / "absent.toml")
+    assert cli.main(["--table", str(tmp_path / "absent.toml"), "netlist"]) == 1
