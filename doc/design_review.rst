@@ -62,8 +62,9 @@ Findings of the design review
    * - 7
      - BOOT decays during a long hold, and the next edge forward-biases the N1 p-well.
      - medium
-     - The weak pull-up of the third inverter slows N2's rise, so MN2 holds N1 at VSS while N2 rises. From
-       the leaked operating point with IN high, N1 peaks at 0.007 to 0.031 V at the three corners.
+     - The weak pull-up of the third inverter slows N2's rise, so MN2 holds N1 at VSS while N2 rises. With
+       N1 and BOOT started at VSS (fully leaked) or at -0.6 V, N1 peaks at 0.007 to 0.019 V at the three
+       corners.
      - ``tests/test_switch_cases.py::test_edge_after_a_long_hold_keeps_the_island_out_of_forward_bias``;
        ``junction_forward`` comes with the stress bench of ``hipnel_nls``.
    * - 8
@@ -107,6 +108,13 @@ Found while building the switch
        calculation within 5%. The extracted netlist has no such junction, so the sign-off bench is not
        affected.
      - ``tests/switch_runs.py`` (the step ceiling), ``tests/test_junction.py``.
+   * - 12
+     - The operating point with IN high cannot stand for the leaked level: N1 is then held only by
+       picoampere leakage, and ngspice put it at 0.20 V or at 0.48 V for two netlists that differ only by
+       0 V sense sources.
+     - low
+     - Leaked levels are set as initial conditions, as the second review's case S3 asks.
+     - ``tests/test_switch_cases.py``.
 
 Cases of the second review
 --------------------------
@@ -141,8 +149,9 @@ Cases of the second review
        the forward bias after a long hold, and the extracted netlist lacks the junction's leakage.
      - switch handled, bench not built yet
      - The stress bench must start each edge from N1 and BOOT at their leaked DC levels, at every corner.
-     - ``tests/test_switch_cases.py`` starts the switch's falling edge from its leaked operating point with
-       the kit junction; ``build:cell:hipnel_nls:long_hold_from_leaked_levels``.
+     - ``tests/test_switch_cases.py`` starts the switch's falling edge with N1 and BOOT at VSS and at
+       -0.6 V, set as initial conditions, with the kit junction;
+       ``build:cell:hipnel_nls:long_hold_from_leaked_levels``.
    * - S4
      - The Verilog model calls VNN 1, so VNN-domain logic that reads OUT sees the opposite level.
      - not built yet

@@ -104,11 +104,15 @@ def tt_curve(tmp_path_factory):
 
 
 @pytest.mark.ngspice
-def test_load_is_about_the_pullup_gate(tt_curve):
+def test_load_against_the_gate_oxide_by_hand(tt_curve):
+    """The pull-up's gate and overlaps and MN1's channel, from the 5 V oxide (toxe 11.75 nm) and overlap
+    (0.194 fF/um a side) of the kit's pfet_g5v0d10v5 card; the drains on BOOT add less than 10%."""
     load = bootstrap.design.devices("load")["pullup"]
-    oxide = 3.9 * 8.854e-12 / 11.75e-9 * 1e-12                     # F/um2 of the 5 V gate oxide
-    gate = oxide * load.w * load.l
-    assert gate < tt_curve.between(0.0, -1.25) < 2.5 * gate
+    switch = bootstrap.design.devices(bootstrap.CELL)
+    oxide = 3.9 * 8.854e-12 / 11.75e-9 * 1e-12                     # F/um2
+    overlap = 2 * 0.194e-15                                          # F/um of width
+    hand = oxide * load.w * load.l + overlap * load.w + oxide * switch["mn1"].w * switch["mn1"].l
+    assert tt_curve.between(0.0, -1.25) == pytest.approx(hand, rel=0.15)
 
 
 @pytest.mark.ngspice

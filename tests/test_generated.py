@@ -1,3 +1,4 @@
+import re
 import shutil
 
 import pytest
@@ -46,7 +47,7 @@ def test_table_without_a_device_fails(tmp_path):
 
 def test_table_with_a_garbled_size_fails(tmp_path):
     table = tmp_path / "table.toml"
-    table.write_text(design.TABLE.read_text().replace("w = 9.4", 'w = "nine"', 1))
+    table.write_text(re.sub(r'(\[hipnel_bootsw.cboost\]\nmodel = "\w+"\nw = )\S+', r'\1"nine"', design.TABLE.read_text()))
     with pytest.raises(design.DesignError, match="cboost"):
         design.devices("hipnel_bootsw", table)
 

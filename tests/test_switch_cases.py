@@ -36,16 +36,18 @@ def run(corner, folder, title, sources, measures, stop, junction=True):
     return ngspice.run(deck, folder, "case")
 
 
+@pytest.mark.parametrize("start", [0.0, -0.6])
 @pytest.mark.parametrize("name", CORNERS)
-def test_edge_after_a_long_hold_keeps_the_island_out_of_forward_bias(name, tmp_path):
-    """IN falls after a hold long enough for N1 and BOOT to reach their leaked levels (the operating point with IN
-    high and the kit junction on N1); N1 above VSS forward-biases MN2's source junction."""
+def test_edge_after_a_long_hold_keeps_the_island_out_of_forward_bias(name, start, tmp_path):
+    """IN falls after a hold long enough for leakage to lift N1 and BOOT from V1 to about VSS (and half-way), set
+    as initial conditions with the kit junction on N1; N1 above VSS forward-biases MN2's source junction. The
+    operating point with IN high is not used for the leaked level: with N1 held only by picoampere leakage,
+    ngspice put it at 0.20 V or 0.48 V for two netlists that differ only by 0 V sense sources."""
     corner = kit.corner(name)
-    sources = ("vsupply vdd 0 {vdd}\nvground vss 0 0\nvinput in 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)\n.param vdd=%g" % corner.vdd)
+    sources = ("vsupply vdd 0 {vdd}\nvground vss 0 0\nvinput in 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)\n.param vdd=%g\n"
+               ".ic v(xdut.n1)=%g v(boot)=%g" % (corner.vdd, start, start))
     values = run(corner, tmp_path, "falling edge from leaked levels", sources,
-                 ["meas tran n1_leaked_v find v(xdut.n1) at=1n", "meas tran boot_leaked_v find v(boot) at=1n",
-                  "meas tran n1_peak_v max v(xdut.n1) from=5n to=40n"], "40n")
-    assert values["n1_leaked_v"] > -0.2, "the operating point did not leave N1 at a leaked level"
+                 ["meas tran n1_peak_v max v(xdut.n1) from=5n to=40n"], "40n")
     assert values["n1_peak_v"] <= 0.3, f"{name}: N1 reaches {values['n1_peak_v']:.3f} V after the long hold"
 
 

@@ -1,0 +1,97 @@
+import os
+import stat
+
+import pytest
+
+from hipnel import ROOT, design, layout
+
+CELL = "hipnel_bootsw"
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """The one real Magic run of this file."""
+    out = tmp_path_factory.mktemp("build")
+    return out, layout.build(out=out)
+
+
+def edited(tmp_path, old, new):
+    text = design.TABLE.read_text()
+    assert old in text
+    table = tmp_path / "table.toml"
+    table.write_text(text.replace(old, new, 1))
+    return table
+
+
+def fake_magic(tmp_path, monkeypatch, body):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    magic = folder / "magic"
+    magic.write_text(f"#!/bin/sh\n{body}\n")
+    magic.chmod(magic.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_script_places_every_device_of_the_table(tmp_path):
+    devices = design.devices(CELL)
+    text = layout.script(CELL, layout.plan(devices, design.island(CELL)), tmp_path, design.TABLE)
+    for name, device in devices.items():
+        line = next((line for line in text.splitlines() if line.strip().startswith(f"place x{name} ")), None)
+        assert line, f"no placement of {name}"
+        assert device.kit_name in line
+        assert f"w {layout.snap(device.w)} " in line and f"l {layout.snap(device.l)}" in line
+
+
+def test_table_without_a_device_fails(tmp_path):
+    table = edited(tmp_path, "[hipnel_bootsw.mn2]", "[hipnel_bootsw.unused]")
+    with pytest.raises(layout.LayoutError, match="mn2"):
+        layout.build(table=table, out=tmp_path / "build")
+
+
+@pytest.mark.parametrize("size", ['"one"', "-1", "0.1234", "nan"])
+def test_table_with_a_garbled_size_fails(tmp_path, size):
+    table = edited(tmp_path, "[hipnel_bootsw.mn1]\nmodel = \"nfet_g5v0d10v5\"\nw = 1",
+                   f"[hipnel_bootsw.mn1]\nmodel = \"nfet_g5v0d10v5\"\nw = {size}")
+    with pytest.raises(layout.LayoutError, match="mn1"):
+        layout.build(table=table, out=tmp_path / "build")
+    assert not (tmp_path / "build" / "tcl").exists()
+
+
+def test_island_smaller_than_its_devices_fails(tmp_path):
+    pwell_w, _ = design.island(CELL)
+    table = edited(tmp_path, f"pwell_w = {pwell_w:g}", "pwell_w = 2")
+    with pytest.raises(layout.LayoutError, match="too small"):
+        layout.build(table=table, out=tmp_path / "build")
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(layout.LayoutError, match="magicrc"):
+        layout.build(out=tmp_path / "build")
+
+
+@pytest.mark.parametrize("body, says", [
+    ('echo "hipnel.layout: written"', "left no"),
+    ('echo "hipnel.layout: written"; echo "Error: no such layer" >&2', "no such layer"),
+    ('echo "hipnel.layout: written"; exit 3', "exited with 3"),
+    ("true", "did not reach its end"),
+])
+def test_magic_run_without_its_outputs_fails(tmp_path, monkeypatch, body, says):
+    fake_magic(tmp_path, monkeypatch, body)
+    with pytest.raises(layout.LayoutError, match=says):
+        layout.build(out=tmp_path / "build")
+
+
+def test_build_writes_every_view(built):
+    _, files = built
+    for path in files.values():
+        assert path.is_file() and path.stat().st_size > 0
+    lef = files["lef"].read_text()
+    for port in ("in", "boot", "vdd", "vss"):
+        assert f"PIN {port}\n" in lef
+
+
+def test_committed_lef_equals_a_fresh_build(built):
+    _, files = built
+    committed = ROOT / "lef" / f"{CELL}.lef"
+    assert committed.read_text() == files["lef"].read_text(), f"run 'make layout' and copy the LEF to {committed}"
