@@ -21,15 +21,15 @@ Findings of the design review
      - Equation (1) predicts about twice the boost, because N2 falls while BOOT is still near VDD.
      - high
      - N2 comes from three inverters, the first two long-channel, so BOOT is below MN2's threshold before N2
-       falls (BOOT about 0.1 V, N1 about 0.03 V at that moment). The prediction keeps the charge of both
-       nodes at that moment, see below. Cboost is 8 to 12 times Cppw plus Cload after that allowance.
+       falls (BOOT about 0.11 V, N1 about 0.04 V at that moment, in the V1 test). The prediction keeps the
+       charge of both nodes at that moment (row 10). Cboost is 8 to 12 times Cppw plus Cload after that allowance.
      - ``tests/test_v1.py::test_prediction_against_switch_with_linear_capacitors`` (three corners, 5%);
        ``signoff sim signoff/hipnel.toml bootstrap --schematic``; ``boot_prediction`` after extraction.
    * - 2
      - Dropping Cppw cannot fail the 15% check at the design point.
      - high
      - The V1 test adds the kit's ``pw2dn`` junction on N1, for the design point and for the case
-       ``tests/cases/heavy_island.toml`` (a 24 by 24 um p-well, Cppw 0.6 to 1.2 times Cboost). The island
+       ``tests/cases/heavy_island.toml`` (a 24 by 24 um p-well, Cppw 0.8 to 1.5 times Cboost). The island
        was not enlarged to expose the fault.
      - ``tests/test_v1.py::test_prediction_against_switch_with_kit_junction`` (15%), the fault
        ``cppw_dropped`` (command ``make test-v1``), and ``tests/test_junction.py`` (Cppw against the
@@ -93,7 +93,7 @@ Found while building the switch
      - Test or run
    * - 10
      - The review's form of the prediction assumes N1 at VSS when N2 falls. With the delayed N2, MN2 turns off
-       as BOOT falls through its threshold, and N1 keeps 0.02 to 0.05 V. On the Cppw-heavy case this moved
+       as BOOT falls through its threshold, and N1 keeps 0.03 to 0.05 V. On the Cppw-heavy case this moved
        the prediction by about 10%.
      - medium
      - The prediction keeps both levels: V1 = (Cload VB0 + (Cboost + Cppw) VN1 - Cboost VDD) / (Cboost +

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 import scipy.optimize
 
-from . import design, kit, ngspice
+from . import design, kit, ngspice, spice
 
 CELL = "hipnel_bootsw"
 TARGET_V1 = -1.25           # BOOT low level at the worst corner
@@ -62,17 +62,11 @@ run
 def load_deck(corner, devices, load, vdd):
     """Everything on BOOT once MN1 has joined it to N1: the pull-up's gate, MP2's drain with node X behind it,
     MN1's channel and MN2's gate and source, ramped together from above VB0 to below V1."""
-    def fet(name, device, drain, gate, source, bulk):
-        return f"X{name} {drain} {gate} {source} {bulk} {device.kit_name} w={device.w:g} l={device.l:g}" + (
-            f" nf={device.nf}" if device.nf > 1 else "")
-
-    pullup = (fet("PULLUP", load, "vdd", "joined", "vdd", "vdd") if isinstance(load, design.Device)
-              else f"CPULLUP joined vdd {float(load):g}")
-    lines = [pullup,
-             fet("MP1", devices["mp1"], "x", "in", "vdd", "vdd"),
-             fet("MP2", devices["mp2"], "joined", "vss", "x", "vdd"),
-             fet("MN1", devices["mn1"], "joined", "in", "joined", "joined"),
-             fet("MN2", devices["mn2"], "joined", "joined", "vss", "joined")]
+    fet = spice.instance_lines({**devices, "pullup": load} if isinstance(load, design.Device) else devices)["fet"]
+    pullup = fet("pullup", "vdd", "joined", "vdd", "vdd") if isinstance(load, design.Device) else (
+        f"CPULLUP joined vdd {float(load):g}")
+    lines = [pullup, fet("mp1", "x", "in", "vdd", "vdd"), fet("mp2", "joined", "vss", "x", "vdd"),
+             fet("mn1", "joined", "in", "joined", "joined"), fet("mn2", "joined", "joined", "vss", "joined")]
     ramp = 20e-9
     times = numpy.linspace(0, ramp, RAMP_STEPS + 1)[1:]
     measures = [f"meas tran charge{index} integ i(vsense) from=0 to={time:.6g}" for index, time in enumerate(times)]

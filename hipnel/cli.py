@@ -5,11 +5,9 @@ from . import ROOT, bootstrap, design, kit, sizing, spice
 
 
 def netlist(arguments):
-    load = design.devices("load", arguments.table)["pullup"]
-    load_line = f"XPULLUP stage boot vdd vdd {load.kit_name} w={spice.number(load.w)} l={spice.number(load.l)}"
-    written = [spice.write(ROOT / "cells" / "hipnel_bootsw.spice", spice.render("hipnel_bootsw.spice.j2", "hipnel_bootsw", arguments.table)),
-               spice.write(ROOT / "benches" / "bootstrap.sp", spice.render("bootstrap.sp.j2", "hipnel_bootsw", arguments.table, load_line=load_line))]
-    print(*(path.relative_to(ROOT) for path in written), sep="\n")
+    for path, text in spice.views(arguments.table).items():
+        spice.write(ROOT / path, text)
+        print(path)
 
 
 def size(arguments):

@@ -35,8 +35,9 @@ PULLUP = ("pfet_g5v0d10v5", 4.0, 0.5)
 CBOOST_START = 9.0
 
 # Levels (V) that BOOT and N1 still hold when N2 starts to fall, a little above the largest seen in the
-# switch's schematic runs with the kit junction on N1 (tests/test_v1.py: 0.17 V and 0.07 V). MN2 turns off
-# as BOOT falls through its threshold, so neither reaches VSS, and Cboost is sized to boost from there.
+# switch's schematic runs with the kit junction on N1 and with linear capacitors (tests/test_v1.py: 0.16 V
+# and 0.05 V). MN2 turns off as BOOT falls through its threshold, so neither reaches VSS, and Cboost is sized
+# to boost from there.
 BOOT_START = 0.18
 N1_START = 0.08
 

@@ -50,3 +50,11 @@ def write(path, text):
     if not path.exists() or path.read_text() != text:
         path.write_text(text)
     return path
+
+
+def views(table=design.TABLE):
+    """Every generated schematic and bench, as {path under the project: text}."""
+    load = design.devices("load", table)["pullup"]
+    load_line = f"XPULLUP stage boot vdd vdd {load.kit_name} w={number(load.w)} l={number(load.l)}"
+    return {"cells/hipnel_bootsw.spice": render("hipnel_bootsw.spice.j2", "hipnel_bootsw", table),
+            "benches/bootstrap.sp": render("bootstrap.sp.j2", "hipnel_bootsw", table, load_line=load_line)}

@@ -6,16 +6,9 @@ import pytest
 from hipnel import ROOT, cli, design, kit, sizing, spice
 
 
-def render_views(table):
-    load = design.devices("load", table)["pullup"]
-    load_line = f"XPULLUP stage boot vdd vdd {load.kit_name} w={spice.number(load.w)} l={spice.number(load.l)}"
-    return {"cells/hipnel_bootsw.spice": spice.render("hipnel_bootsw.spice.j2", "hipnel_bootsw", table),
-            "benches/bootstrap.sp": spice.render("bootstrap.sp.j2", "hipnel_bootsw", table, load_line=load_line)}
-
-
 @pytest.mark.parametrize("path", ["cells/hipnel_bootsw.spice", "benches/bootstrap.sp"])
 def test_committed_views_equal_the_rendered_ones(path):
-    assert (ROOT / path).read_text() == render_views(design.TABLE)[path], f"run 'make netlists' and commit {path}"
+    assert (ROOT / path).read_text() == spice.views(design.TABLE)[path], f"run 'make netlists' and commit {path}"
 
 
 @pytest.mark.ngspice
@@ -32,7 +25,7 @@ def test_committed_report_equals_a_fresh_one():
 
 
 def test_schematic_names_every_device_of_the_table():
-    text = render_views(design.TABLE)["cells/hipnel_bootsw.spice"]
+    text = spice.views(design.TABLE)["cells/hipnel_bootsw.spice"]
     for name in design.devices("hipnel_bootsw"):
         assert f"\nX{name.upper()} " in text
 
@@ -42,7 +35,7 @@ def test_table_without_a_device_fails(tmp_path):
     text = design.TABLE.read_text()
     table.write_text(text.replace("[hipnel_bootsw.mn2]", "[hipnel_bootsw.unused]"))
     with pytest.raises(design.DesignError, match="mn2"):
-        render_views(table)
+        spice.views(table)
 
 
 def test_table_with_a_garbled_size_fails(tmp_path):
