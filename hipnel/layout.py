@@ -6,12 +6,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-import jinja2
-
-from . import ROOT, design
+from . import ROOT, design, spice
 
 CELL = "hipnel_bootsw"
-TEMPLATES = ROOT / "templates" / "magic"
 GRID = 0.005  # Magic internal unit with the kit's magicrc
 
 
@@ -563,11 +560,8 @@ def magicrc():
 
 
 def script(cell, layout, out, table):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
-    table = Path(table).resolve()
-    return environment.get_template("cell.tcl.j2").render(
-        cell=cell, table=table.relative_to(ROOT) if table.is_relative_to(ROOT) else table,
+    return spice.environment().get_template("magic/cell.tcl.j2").render(
+        cell=cell, table=spice.shown(table),
         instances=layout.drawing.instances, paints=layout.drawing.paints, labels=layout.drawing.labels,
         mag=f"{{{out / 'mag'}}}", gds=f"{{{out / 'gds' / (cell + '.gds')}}}",
         lef=f"{{{out / 'lef' / (cell + '.lef')}}}")

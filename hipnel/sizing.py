@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from . import ROOT, bootstrap, design, kit
+from . import ROOT, bootstrap, design, kit, layout
 
 
 class SizingError(Exception):
@@ -43,8 +43,6 @@ N1_START = 0.08
 
 
 def island():
-    from . import layout
-
     devices = {name: design.Device(name, model, w, l) for name, (model, w, l) in SWITCH.items()}
     return tuple(math.ceil(side / ISLAND_GRID - 1e-9) * ISLAND_GRID for side in layout.minimum_island(devices))
 

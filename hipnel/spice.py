@@ -12,6 +12,12 @@ def environment():
                               keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
 
 
+def shown(path):
+    """A path relative to the project where it lies inside it."""
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def number(value):
     return f"{value:.6g}"
 
@@ -39,7 +45,7 @@ def render(template, cell, table=design.TABLE, **extra):
     """One generated netlist or deck: the template filled with the sizes of one cell of the device table."""
     devices = design.devices(cell, table)
     text = environment().get_template(template).render(
-        table=Path(table).resolve().relative_to(ROOT) if Path(table).resolve().is_relative_to(ROOT) else table,
+        table=shown(table),
         template=f"templates/{template}", **instance_lines(devices), devices=devices, **extra)
     return text
 
@@ -52,9 +58,12 @@ def write(path, text):
     return path
 
 
+def load_line(table=design.TABLE):
+    """The stage pull-up that the bootstrap bench hangs on BOOT."""
+    return instance_lines(design.devices("load", table))["fet"]("pullup", "stage", "boot", "vdd", "vdd")
+
+
 def views(table=design.TABLE):
     """Every generated schematic and bench, as {path under the project: text}."""
-    load = design.devices("load", table)["pullup"]
-    load_line = f"XPULLUP stage boot vdd vdd {load.kit_name} w={number(load.w)} l={number(load.l)}"
     return {"cells/hipnel_bootsw.spice": render("hipnel_bootsw.spice.j2", "hipnel_bootsw", table),
-            "benches/bootstrap.sp": render("bootstrap.sp.j2", "hipnel_bootsw", table, load_line=load_line)}
+            "benches/bootstrap.sp": render("bootstrap.sp.j2", "hipnel_bootsw", table, load_line=load_line(table))}

@@ -28,11 +28,15 @@ def island_diode(table):
     return f"XPW n1 vdd {JUNCTION} area={width * height:g} perim={2 * (width + height):g}"
 
 
+def schematic(inside=()):
+    """The switch's committed schematic with lines added inside its subcircuit."""
+    text = (ROOT / "cells" / "hipnel_bootsw.spice").read_text()
+    return text.replace(".ends hipnel_bootsw", "\n".join([*inside, ".ends hipnel_bootsw"]))
+
+
 def run_switch(corner, folder, inside=(), linear_load=None, raw=()):
     """The bootstrap bench on the switch's schematic, with lines added inside the switch and, where given, a linear
     capacitance (F) in place of the pull-up."""
-    schematic = (ROOT / "cells" / "hipnel_bootsw.spice").read_text()
-    schematic = schematic.replace(".ends hipnel_bootsw", "\n".join([*inside, ".ends hipnel_bootsw"]))
     bench = (ROOT / "benches" / "bootstrap.sp").read_text()
     if linear_load is not None:
         bench, count = re.subn(r"(?m)^XPULLUP .*$", f"CPULLUP boot vdd {linear_load:g}", bench)
@@ -43,7 +47,7 @@ def run_switch(corner, folder, inside=(), linear_load=None, raw=()):
     if raw:
         bench = bench.replace("\nrun\n", f"\nrun\nwrite switch.raw {' '.join(raw)}\n", 1)
     title, body = bench.split("\n", 1)
-    deck = "\n".join([title, ngspice.header(corner), schematic, body])
+    deck = "\n".join([title, ngspice.header(corner), schematic(inside), body])
     values = ngspice.run(deck, folder, "switch")
     where = Path(folder) / "switch.log"
     return {name: ngspice.figure(values, name, where) for name in ("boot_low_v", "boot_start_v", "n1_start_v")}

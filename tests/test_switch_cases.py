@@ -1,9 +1,7 @@
-import re
-
 import pytest
 
-from hipnel import ROOT, bootstrap, design, kit, ngspice
-from switch_runs import island_diode
+from hipnel import design, kit, ngspice, spice
+from switch_runs import island_diode, schematic
 
 pytestmark = pytest.mark.ngspice
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -26,12 +24,9 @@ run
 
 
 def run(corner, folder, title, sources, measures, stop, junction=True):
-    schematic = (ROOT / "cells" / "hipnel_bootsw.spice").read_text()
-    if junction:
-        schematic = schematic.replace(".ends hipnel_bootsw", f"{island_diode(design.TABLE)}\n.ends hipnel_bootsw")
-    load = design.devices("load")["pullup"]
-    deck = DECK.format(title=title, header=ngspice.header(corner), schematic=schematic, sources=sources,
-                       load=f"XPULLUP stage boot vdd vdd {load.kit_name} w={load.w:g} l={load.l:g}",
+    inside = [island_diode(design.TABLE)] if junction else []
+    deck = DECK.format(title=title, header=ngspice.header(corner), schematic=schematic(inside), sources=sources,
+                       load=spice.load_line(),
                        measures="\n".join(measures), stop=stop, step="2p" if stop.endswith("n") else "1n")
     return ngspice.run(deck, folder, "case")
 
