@@ -4,8 +4,6 @@ export PATH := $(VENV)/bin:$(PATH)
 
 CONFIG := signoff/hipnel.toml
 TABLE := design/hipnel_nls.toml
-SCHEMATICS := cells/hipnel_bootsw.spice
-BENCHES := benches/bootstrap.sp
 LAYOUTS := build/gds/hipnel_bootsw.gds
 SOURCES := $(wildcard hipnel/*.py)
 

@@ -56,9 +56,12 @@ Findings of the design review
    * - 6
      - A stage node floats in standby and OUT follows VNN when the pump restarts.
      - high
-     - Not built yet. Each stage node needs a weak path to VNN, and the standby bench ramps VNN back in 1 us
-       and 100 us, with IN low and high, with and without an IN change in standby.
-     - ``restart_in_low`` and ``restart_in_high``, with ``hipnel_nls``.
+     - Each stage node has a long-channel keeper to VNN (0.42/8 um), gated by the other stage node, so the
+       node whose pull-up is off is pulled to VNN in standby too. The keeper fights the pull-up while the
+       stage flips, so the pull-up's width counts it (row 15). The standby bench that ramps VNN back is not
+       built yet.
+     - ``restart_in_low`` and ``restart_in_high``, with the standby bench (``build:cell:hipnel_nls`` and the
+       pending rows of both).
    * - 7
      - BOOT decays during a long hold, and the next edge forward-biases the N1 p-well.
      - medium
@@ -75,8 +78,9 @@ Findings of the design review
    * - 9
      - The fault step overruns the CI budget.
      - medium
-     - Each fault's build remakes only what it touches (``make netlists layout`` for ``cboost_halved``), no
-       fault is aimed at the 40-sample row, and ``.ci/run`` prints each step's time.
+     - Each fault's build remakes only what it touches (``make netlists layout`` for ``cboost_halved``,
+       ``make netlists`` for ``pullup_quarter_width``, whose cell has no layout yet), no fault is aimed at
+       the 40-sample row, and ``.ci/run`` prints each step's time.
      - ``.ci/run`` step times.
 
 Found while building the switch
@@ -165,3 +169,47 @@ Cases of the second review
      - The decoder must break before make, with a gap longer than the worst difference between the
        shifter's edges, checked at every corner with the inputs at opposite rails.
      - ``build:cell:hipnel_mux4:break_before_make``.
+
+Found while building the shifter
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - 13
+     - The plan sets the pull-down drive at |VNN| minus the threshold of MN3 or MN4 with its body at VNN
+       (about 1.25 V at tt). MN4 holds the cross-coupled gate far lower in its subthreshold region, at
+       -0.62 V at tt, -0.85 V at ss_cold and -0.54 V at ff_hot, so the pull-down sees about 2.7 V, as much
+       as the boosted pull-up.
+     - medium
+     - The sizing reads that level from an operating point of MN4 loaded by the off pull-down, at each
+       corner, and takes the pull-down's current there (``design/bootstrap_report.txt``).
+     - ``tests/test_sizing.py`` (the level against the shifter's own operating point, within 0.1 V).
+   * - 14
+     - MN5 and MP3 share their gate, so both conduct while stage1 ramps through about 1.7 V of its 4.8 V
+       swing. With MN5 at 2 um and MP3 at 4 um this took 6.1 to 6.3 pJ a cycle on the schematic, against
+       the design target of 6 pJ.
+     - low
+     - MN5 at 1 um and MP3 at 2 um still move OUT within 2.8 ns and bring the cycle to 5.3 to 5.5 pJ. The
+       refinement takes both sizes among its variables.
+     - ``energy_cycle`` and the delay rows on the schematic.
+   * - 15
+     - The pull-up must overcome the pull-down and the keeper of its own stage node together.
+     - medium
+     - The pull-up's width gives twice their current at the worst corner, with BOOT at the target V1
+       (3.3 um against a 0.5/0.5 um pull-down). At a quarter of that width the stage still flips at tt and
+       ff_hot, in 4.5 and 3.5 ns, but not at ss_cold.
+     - the fault ``pullup_quarter_width`` against ``spec:delay_to_vnn``.
+   * - 16
+     - At VDD 1.0 V the shifter switches within 10 ns only at ff_hot. At tt its delays are 30 and 35 ns, and
+       at ss_cold OUT settles too late, because the switch's delay chain is slow there (second review, L2).
+     - low
+     - Not fixed here. The 1.0 V row is a stretch row, and the refinement takes the chain's sizes among its
+       variables.
+     - the stretch row ``vdd_1v0_switching``, printed.

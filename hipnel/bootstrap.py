@@ -139,7 +139,7 @@ def predict(corner, table=design.TABLE, vb0=0.0, vn1=0.0, vdd=None, temp=None, c
     vdd = corner.vdd if vdd is None else vdd
     temp = corner.temp if temp is None else temp
     devices = design.devices(CELL, table)
-    load = design.devices("load", table)["pullup"] if load is None else load
+    load = design.pullup(table) if load is None else load
     pwell_w, pwell_h = design.island(CELL, table)
     area, perimeter = pwell_w * pwell_h, 2 * (pwell_w + pwell_h)
     junction = kit.junction(corner.process)
@@ -183,7 +183,7 @@ def size_cboost(corners, table=design.TABLE, target=TARGET_V1, grid=0.01, vb0=0.
     """The square Cboost (side in um, on the grid) whose worst corner reaches the target V1 from the given
     starting levels of BOOT and N1."""
     devices = design.devices(CELL, table)
-    load = design.devices("load", table)["pullup"]
+    load = design.pullup(table)
     curves = {}
     with tempfile.TemporaryDirectory(prefix="hipnel-size-") as scratch:
         for corner in corners:

@@ -5,6 +5,7 @@ from pathlib import Path
 from . import ROOT
 
 TABLE = ROOT / "design" / "hipnel_nls.toml"
+SHIFTER = "hipnel_nls"
 
 
 class DesignError(Exception):
@@ -49,6 +50,11 @@ def devices(cell, path=TABLE):
         except (KeyError, TypeError, ValueError) as error:
             raise DesignError(f"{path}: {cell}.{name}: {error!r}") from None
     return {device.name: device for device in found}
+
+
+def pullup(path=TABLE):
+    """The stage pull-up that each switch's BOOT drives."""
+    return devices(SHIFTER, path)["pullup"]
 
 
 def island(cell, path=TABLE):

@@ -1,7 +1,8 @@
 import math
+import tempfile
 from pathlib import Path
 
-from . import ROOT, bootstrap, design, kit, layout
+from . import ROOT, bootstrap, design, kit, layout, ngspice, spice
 
 
 class SizingError(Exception):
@@ -28,8 +29,27 @@ SWITCH = {
 # The island's drawn p-well is the least that holds MN1, MN2 and the p-tap ring, on this grid (um).
 ISLAND_GRID = 0.05
 
-# The stage pull-up that BOOT drives, at its first-cut width.
-PULLUP = ("pfet_g5v0d10v5", 4.0, 0.5)
+# FIRST CUT OF THE STAGE AND THE DRIVER (um)
+# The cascodes (MN3, MN4) are four times the pull-downs, so they do not limit the pull-down current. The keepers
+# are long, so they take about a sixth of the pull-up's current while the stage flips. MN5 and MP3 are kept
+# small because both conduct while stage1 ramps; they still move 200 fF by 3.3 V in about a nanosecond.
+STAGE = {
+    "invp": ("pfet_01v8", 1.0, 0.15),
+    "invn": ("nfet_01v8", 0.5, 0.15),
+    "cascode": ("nfet_g5v0d10v5", 2.0, 0.5),
+    "pulldown": ("nfet_g5v0d10v5", 0.5, 0.5),
+    "keeper": ("nfet_g5v0d10v5", 0.42, 8.0),
+    "mn5": ("nfet_g5v0d10v5", 1.0, 0.5),
+    "mp3": ("pfet_g5v0d10v5", 2.0, 0.5),
+    "mn6": ("nfet_g5v0d10v5", 1.0, 0.5),
+}
+
+# The stage pull-up's model and length; its width comes from the drive ratio.
+PULLUP = ("pfet_g5v0d10v5", 0.5)
+
+# Pull-up current over pull-down current at the moment the stage flips, at the worst corner.
+CONTENTION = 2.0
+WIDTH_GRID = 0.05
 
 # Cboost's side before it is sized; only the load's charge curve is taken with it.
 CBOOST_START = 9.0
@@ -47,7 +67,79 @@ def island():
     return tuple(math.ceil(side / ISLAND_GRID - 1e-9) * ISLAND_GRID for side in layout.minimum_island(devices))
 
 
-def _table_text(cboost_side, generator):
+# DRIVE RATIO OF THE STAGE
+DRIVE_DECK = """* drives of the stage as it flips: pull-up on a boosted gate against a pull-down on the cross-coupled gate
+{header}
+vsupply vdd 0 {vdd:g}
+vneg vnn 0 {vnn:g}
+vground vss 0 0
+vboot boot 0 {v1:g}
+vhalf half 0 0
+* MN4 with its drain at VDD sets the cross-coupled gate, loaded by the other pull-down, which is off.
+{cascode}
+{pulldown_off}
+* The pull-down that the pull-up must overcome, its gate and drain at that level.
+ecopy copy 0 cross 0 1
+vpulldown copy drain 0
+{pulldown_on}
+* The keeper on the same stage node, its gate on the other node at VDD, and a pull-up of 1 um, both drains at
+* VSS, about half-way through the stage node's swing.
+vkeeper half kdrain 0
+{keeper}
+vpullup half pdrain 0
+{pullup}
+.control
+op
+let cross_v = v(cross)
+let pulldown_a = i(vpulldown)
+let keeper_a = i(vkeeper)
+let pullup_a = -i(vpullup)
+print cross_v pulldown_a keeper_a pullup_a
+.endc
+.end
+"""
+
+
+def stage_drive(corner, folder, v1=bootstrap.TARGET_V1):
+    """VTHN (V) of MN4 as it holds the cross-coupled gate, the current (A) that the pull-up must overcome (the
+    pull-down at |VNN| minus VTHN and the keeper), and the pull-up's current per um (A/um) with BOOT at V1."""
+    model, length = PULLUP
+    devices = {name: design.Device(name, *STAGE[name]) for name in ("cascode", "pulldown", "keeper")}
+    fet = spice.instance_lines({**devices, "pullup": design.Device("pullup", model, 1.0, length)})["fet"]
+    if "vnn" not in corner.params:
+        raise SizingError(f"{corner.name}: the corner sets no vnn")
+    vnn = corner.params["vnn"]
+    deck = DRIVE_DECK.format(header=ngspice.header(corner), vdd=corner.vdd, vnn=vnn, v1=v1,
+                             cascode=fet("cascode", "vdd", "vss", "cross", "vnn"),
+                             pulldown_off=fet("pulldown", "cross", "vnn", "vnn", "vnn", "pulldown_off"),
+                             pulldown_on=fet("pulldown", "drain", "copy", "vnn", "vnn", "pulldown_on"),
+                             keeper=fet("keeper", "kdrain", "vdd", "vnn", "vnn"),
+                             pullup=fet("pullup", "pdrain", "boot", "vdd", "vdd"))
+    values = ngspice.run(deck, folder, "drive")
+    where = Path(folder) / "drive.log"
+    threshold = -ngspice.figure(values, "cross_v", where)
+    current = ngspice.figure(values, "pulldown_a", where) + ngspice.figure(values, "keeper_a", where)
+    per_um = ngspice.figure(values, "pullup_a", where)
+    if not (0 < threshold < -vnn and current > 0 and per_um > 0):
+        raise SizingError(f"{where}: VTHN {threshold:.3g} V, pull-down {current:.3g} A, pull-up {per_um:.3g} A/um "
+                          f"are not the levels of a stage that can flip")
+    return threshold, current, per_um
+
+
+def stage_drives(corners, folder):
+    return {corner.name: stage_drive(corner, Path(folder) / corner.name) for corner in corners}
+
+
+def pullup_width(drives):
+    """The pull-up width (um, on the grid) that gives CONTENTION times the current it must overcome at the worst
+    of the corners' drives."""
+    if not drives:
+        raise SizingError("no corner to size the pull-up at")
+    needed = max(CONTENTION * against / per_um for _, against, per_um in drives.values())
+    return round(math.ceil(needed / WIDTH_GRID - 1e-9) * WIDTH_GRID, 3)
+
+
+def _table_text(cboost_side, pullup_w, generator):
     lines = [f"# Generated by `{generator}` (hipnel/sizing.py and hipnel/bootstrap.py). Edit those, not this file.", ""]
     width, height = island()
     lines += ["[hipnel_bootsw.island]", f"pwell_w = {width:.4g}", f"pwell_h = {height:.4g}", ""]
@@ -55,21 +147,27 @@ def _table_text(cboost_side, generator):
     entries.append(("cboost", "cap_mim_m3_1", cboost_side, cboost_side))
     for name, model, w, l in entries:
         lines += [f"[hipnel_bootsw.{name}]", f'model = "{model}"', f"w = {w:g}", f"l = {l:g}", ""]
-    model, w, l = PULLUP
-    lines += ["[load.pullup]", f'model = "{model}"', f"w = {w:g}", f"l = {l:g}"]
-    return "\n".join(lines) + "\n"
+    model, length = PULLUP
+    stage = [("pullup", model, pullup_w, length)] + [(name, model, w, l) for name, (model, w, l) in STAGE.items()]
+    for name, model, w, l in stage:
+        lines += [f"[{design.SHIFTER}.{name}]", f'model = "{model}"', f"w = {w:g}", f"l = {l:g}", ""]
+    return "\n".join(lines[:-1]) + "\n"
 
 
 def write_table(path=design.TABLE, limits=kit.LIMITS):
-    """Writes the device table with Cboost sized for the target BOOT low level at the worst corner."""
+    """Writes the device table: the pull-up from the stage's drive ratio, then Cboost sized for the target BOOT low
+    level at the worst corner with that pull-up on BOOT."""
     path = Path(path)
+    corners = kit.corners(limits)
+    with tempfile.TemporaryDirectory(prefix="hipnel-drive-") as scratch:
+        width = pullup_width(stage_drives(corners, scratch))
     draft = path.with_suffix(".draft.toml")
-    draft.write_text(_table_text(CBOOST_START, "hipnel size"))
+    draft.write_text(_table_text(CBOOST_START, width, "hipnel size"))
     try:
-        side, _ = bootstrap.size_cboost(kit.corners(limits), draft, vb0=BOOT_START, vn1=N1_START)
+        side, _ = bootstrap.size_cboost(corners, draft, vb0=BOOT_START, vn1=N1_START)
     finally:
         draft.unlink(missing_ok=True)
-    path.write_text(_table_text(side, "hipnel size"))
+    path.write_text(_table_text(side, width, "hipnel size"))
     return path
 
 
@@ -98,4 +196,22 @@ def report(corners, table=design.TABLE):
         lines.append(f"{prediction.corner:<10} {prediction.v1:>8.4f} {prediction.cboost * 1e15:>12.2f} "
                      f"{prediction.cppw * 1e15:>10.2f} {prediction.cload * 1e15:>11.2f}")
     lines += ["", f"Worst corner: {bootstrap.worst(predictions).corner}"]
+    lines += ["", stage_report(corners, table)]
     return "\n".join(lines) + "\n"
+
+
+def stage_report(corners, table=design.TABLE):
+    """The stage's drive ratio at every corner, against the pull-up width of the table."""
+    with tempfile.TemporaryDirectory(prefix="hipnel-drive-") as scratch:
+        drives = stage_drives(corners, scratch)
+    pulldown = design.Device("pulldown", *STAGE["pulldown"])
+    keeper = design.Device("keeper", *STAGE["keeper"])
+    lines = [f"Stage pull-up against the pull-down ({pulldown.w:g}/{pulldown.l:g} um) and the keeper "
+             f"({keeper.w:g}/{keeper.l:g} um), BOOT at {bootstrap.TARGET_V1:g} V,",
+             f"{CONTENTION:g} times their current at the worst corner:", "",
+             f"{'corner':<10} {'VTHN (V)':>9} {'against (uA)':>13} {'pull-up (uA/um)':>16} {'width (um)':>11}"]
+    for name, (threshold, against, per_um) in drives.items():
+        lines.append(f"{name:<10} {threshold:>9.3f} {against * 1e6:>13.2f} {per_um * 1e6:>16.2f} "
+                     f"{CONTENTION * against / per_um:>11.3f}")
+    lines += ["", f"Pull-up width: {pullup_width(drives):g} um from the rule, {design.pullup(table).w:g} um in the table"]
+    return "\n".join(lines)

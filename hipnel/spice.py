@@ -28,10 +28,11 @@ def instance_lines(devices):
             raise design.DesignError(f"the device table has no {name}")
         return devices[name]
 
-    def fet(name, drain, gate, source, bulk):
+    def fet(name, drain, gate, source, bulk, instance=None):
+        """One transistor; a table entry that stands for a matched pair is written once for each instance."""
         device = find(name)
         fingers = f" nf={device.nf}" if device.nf > 1 else ""
-        return (f"X{name.upper()} {drain} {gate} {source} {bulk} {device.kit_name} "
+        return (f"X{(instance or name).upper()} {drain} {gate} {source} {bulk} {device.kit_name} "
                 f"w={number(device.w)} l={number(device.l)}{fingers}")
 
     def cap(name, top, bottom):
@@ -60,10 +61,11 @@ def write(path, text):
 
 def load_line(table=design.TABLE):
     """The stage pull-up that the bootstrap bench hangs on BOOT."""
-    return instance_lines(design.devices("load", table))["fet"]("pullup", "stage", "boot", "vdd", "vdd")
+    return instance_lines({"pullup": design.pullup(table)})["fet"]("pullup", "stage", "boot", "vdd", "vdd")
 
 
 def views(table=design.TABLE):
     """Every generated schematic and bench, as {path under the project: text}."""
     return {"cells/hipnel_bootsw.spice": render("hipnel_bootsw.spice.j2", "hipnel_bootsw", table),
+            "cells/hipnel_nls.spice": render("hipnel_nls.spice.j2", design.SHIFTER, table),
             "benches/bootstrap.sp": render("bootstrap.sp.j2", "hipnel_bootsw", table, load_line=load_line(table))}

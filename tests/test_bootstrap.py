@@ -99,7 +99,7 @@ def test_error_without_a_boost_fails():
 def tt_curve(tmp_path_factory):
     corner = kit.corner("tt")
     devices = bootstrap.design.devices(bootstrap.CELL)
-    load = bootstrap.design.devices("load")["pullup"]
+    load = bootstrap.design.pullup()
     return bootstrap.load_curve(corner, devices, load, corner.vdd, tmp_path_factory.mktemp("load"))
 
 
@@ -107,7 +107,7 @@ def tt_curve(tmp_path_factory):
 def test_load_against_the_gate_oxide_by_hand(tt_curve):
     """The pull-up's gate and overlaps and MN1's channel, from the 5 V oxide (toxe 11.75 nm) and overlap
     (0.194 fF/um a side) of the kit's pfet_g5v0d10v5 card; the drains on BOOT add less than 10%."""
-    load = bootstrap.design.devices("load")["pullup"]
+    load = bootstrap.design.pullup()
     switch = bootstrap.design.devices(bootstrap.CELL)
     oxide = 3.9 * 8.854e-12 / 11.75e-9 * 1e-12                     # F/um2
     overlap = 2 * 0.194e-15                                          # F/um of width

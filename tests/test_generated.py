@@ -6,7 +6,7 @@ import pytest
 from hipnel import ROOT, cli, design, kit, sizing, spice
 
 
-@pytest.mark.parametrize("path", ["cells/hipnel_bootsw.spice", "benches/bootstrap.sp"])
+@pytest.mark.parametrize("path", ["cells/hipnel_bootsw.spice", "cells/hipnel_nls.spice", "benches/bootstrap.sp"])
 def test_committed_views_equal_the_rendered_ones(path):
     assert (ROOT / path).read_text() == spice.views(design.TABLE)[path], f"run 'make netlists' and commit {path}"
 
@@ -28,6 +28,20 @@ def test_schematic_names_every_device_of_the_table():
     text = spice.views(design.TABLE)["cells/hipnel_bootsw.spice"]
     for name in design.devices("hipnel_bootsw"):
         assert f"\nX{name.upper()} " in text
+
+
+# Entries of the shifter's table that stand for a matched pair, and the instances written from each.
+PAIRS = {"pullup": ("PULLUP1", "PULLUP2"), "cascode": ("MN3", "MN4"), "pulldown": ("PULLDOWN1", "PULLDOWN2"),
+         "keeper": ("KEEPER1", "KEEPER2")}
+
+
+def test_shifter_writes_each_entry_at_its_size():
+    lines = spice.views(design.TABLE)["cells/hipnel_nls.spice"].splitlines()
+    for name, device in design.devices(design.SHIFTER).items():
+        for instance in PAIRS.get(name, (name.upper(),)):
+            line = next((line for line in lines if line.startswith(f"X{instance} ")), None)
+            assert line, f"no instance X{instance} of {name}"
+            assert f" {device.kit_name} w={spice.number(device.w)} l={spice.number(device.l)}" in line
 
 
 def test_table_without_a_device_fails(tmp_path):

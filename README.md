@@ -14,7 +14,7 @@ writes Magic Tcl for the layouts, and hands the result to `signoff`.
 | Cell | Schematic | Layout | Sign-off |
 |---|---|---|---|
 | `hipnel_bootsw` (bootstrapping switch) | `cells/hipnel_bootsw.spice` | Magic, `lef/hipnel_bootsw.lef` | drc, lvs, pex, lef, `boot_low`, `boot_prediction` |
-| `hipnel_nls` (shifter) | not yet | not yet | open |
+| `hipnel_nls` (shifter) | `cells/hipnel_nls.spice` | not yet | `levels`, `transient`, `static` on the schematic |
 | `hipnel_mux4` (mux) | not yet | not yet | open |
 
 Every item not met yet is listed in `signoff/pending`.
@@ -27,8 +27,9 @@ with the Python packages of `pyproject.toml`):
     make          # netlists and layouts from the committed sizes, then signoff run signoff/hipnel.toml
     make test     # the project's tests
 
-Other targets: `make size` sizes the switch again and rewrites `design/hipnel_nls.toml` and the netlists,
-`make report` rewrites `design/bootstrap_report.txt`, `make netlists` and `make layout` build the views alone.
+Other targets: `make size` sizes the stage pull-up and the switch's Cboost again and rewrites
+`design/hipnel_nls.toml` and the netlists, `make report` rewrites `design/bootstrap_report.txt` (equation (1) and
+the stage's drive ratio at every corner), `make netlists` and `make layout` build the views alone.
 `bash .ci/run` is the CI job.
 
 ## Tools
@@ -46,10 +47,11 @@ The Python packages are numpy, scipy, sympy, jinja2, spicelib and pytest, all ta
 
 | Path | Contents |
 |---|---|
-| `hipnel/` | the package: `kit` (kit parameters), `bootstrap` (equation (1)), `sizing`, `spice`, `layout`, `cli` |
+| `hipnel/` | the package: `kit` (kit parameters), `bootstrap` (equation (1)), `sizing`, `spice`, `measure` (the benches' own waveform measurements), `layout`, `cli` |
 | `templates/` | Jinja2 templates of the schematics, the bench and the Magic scripts |
 | `design/` | the device table and the bootstrap report, both generated |
-| `cells/`, `benches/` | generated schematics and benches, and the benches' post scripts |
+| `cells/` | generated schematics |
+| `benches/` | the bench decks (`bootstrap.sp` generated, the others hand-written), their post scripts and the static bench's command |
 | `lef/` | LEF views written by Magic |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | pytest, with `cases/` (own inputs) and `faults/` (planted faults) |
