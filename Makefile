@@ -7,7 +7,7 @@ TABLE := design/hipnel_nls.toml
 LAYOUTS := build/gds/hipnel_bootsw.gds
 SOURCES := $(wildcard hipnel/*.py)
 
-.PHONY: all install netlists layout size report test test-v1 signoff clean
+.PHONY: all install netlists layout size report hold test test-v1 signoff clean
 
 all: signoff
 
@@ -35,6 +35,9 @@ size: install
 
 report: install
 	hipnel report --output design/bootstrap_report.txt
+
+hold: install
+	hipnel hold --output design/standby_hold.txt
 
 # CHECKS
 test: netlists layout

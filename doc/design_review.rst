@@ -45,31 +45,31 @@ Findings of the design review
      - medium
      - Every model and size is written once, in ``design/hipnel_nls.toml``, and the netlist writer and the
        layout writer both read it.
-     - the fault ``mn1_thin_oxide`` against ``spec:stress_1v8`` comes with the stress bench of
-       ``hipnel_nls`` (``build:fault:mn1_thin_oxide``).
+     - the fault ``mn1_thin_oxide`` (the table, rebuilt with ``make netlists layout``) against
+       ``spec:stress_1v8``: 2.87 V at ff_hot.
    * - 5
      - The standby bench passes a shifter without MN6.
      - high
-     - Not built yet. The standby bench must push OUT to +0.5 V through a switch that opens at a known time,
-       after VNN has settled and again after the IN toggle.
-     - the standby bench and the fault ``mn6_removed``, with ``hipnel_nls`` (``build:cell:hipnel_nls``).
+     - The standby bench pushes OUT with 1 uA for 1 us in each state of IN in standby and reads OUT at the end
+       of the push (R1). Without MN6, OUT keeps the 0 V it had until the push and then leaves VSS by volts.
+     - ``tests/test_standby.py::test_push_moves_an_undriven_out_that_the_hold_alone_keeps_at_vss`` (ff_hot);
+       the fault ``mn6_removed`` against ``spec:standby_in_low``: 1216 mV at ss_cold.
    * - 6
      - A stage node floats in standby and OUT follows VNN when the pump restarts.
      - high
-     - Each stage node has a long-channel keeper to VNN (0.42/8 um), gated by the other stage node, so the
-       node whose pull-up is off is pulled to VNN in standby too. The keeper fights the pull-up while the
-       stage flips, so the pull-up's width counts it (row 15). The standby bench that ramps VNN back is not
-       built yet.
-     - ``restart_in_low`` and ``restart_in_high``, with the standby bench (``build:cell:hipnel_nls`` and the
-       pending rows of both).
+     - Each stage node has a keeper to VNN (0.42/2 um), gated by the other stage node, so the node whose
+       pull-up is off is pulled to VNN in standby too. The keeper fights the pull-up while the stage flips,
+       so the pull-up's width counts it (row 15).
+     - ``restart_in_low`` and ``restart_in_high`` on the standby bench: VNN ramps back in 1 us and 100 us,
+       with IN low and high, with and without IN toggling and coming back in standby (4.3 mV and 0.002 mV
+       on the schematic).
    * - 7
      - BOOT decays during a long hold, and the next edge forward-biases the N1 p-well.
      - medium
-     - The weak pull-up of the third inverter slows N2's rise, so MN2 holds N1 at VSS while N2 rises. With
-       N1 and BOOT started at VSS (fully leaked) or at -0.6 V, N1 peaks at 0.007 to 0.019 V at the three
-       corners.
-     - ``tests/test_switch_cases.py::test_edge_after_a_long_hold_keeps_the_island_out_of_forward_bias``;
-       ``junction_forward`` comes with the stress bench of ``hipnel_nls``.
+     - MP1 at 2/0.25 um holds N1 near VSS in the held state (R2), and the delay chain lets N2 rise only
+       after it has lifted N1 far enough to release MN1, so that BOOT precharges ahead of N1 (row 19).
+     - the stress bench starts each IN edge from BOOT and N1 at the held state's operating point, at VSS
+       and half-way to V1; ``junction_forward`` 0.271 V on the schematic (ss_cold).
    * - 8
      - The locked pending list had no rows for the switch's own layout.
      - medium
@@ -113,12 +113,15 @@ Found while building the switch
        affected.
      - ``tests/switch_runs.py`` (the step ceiling), ``tests/test_junction.py``.
    * - 12
-     - The operating point with IN high cannot stand for the leaked level: N1 is then held only by
-       picoampere leakage, and ngspice put it at 0.20 V or at 0.48 V for two netlists that differ only by
+     - The operating point with IN high cannot stand for the leaked level on its own: N1 is then held only
+       by picoampere leakage, and ngspice put it at 0.20 V or at 0.48 V for two netlists that differ only by
        0 V sense sources.
      - low
-     - Leaked levels are set as initial conditions, as the second review's case S3 asks.
-     - ``tests/test_switch_cases.py``.
+     - The held state's operating point is started from a transient settled in that state, through a
+       ``.nodeset`` of every node (``hipnel.operating``), and the stress bench also starts each edge from
+       VSS and from half-way to V1 (S3).
+     - ``tests/test_switch_cases.py::test_held_high_keeps_n1_within_the_forward_bias_limit``;
+       ``tests/test_static.py``.
 
 Cases of the second review
 --------------------------
@@ -135,27 +138,30 @@ Cases of the second review
    * - S1
      - At power-up with IN low, the complement switch was never precharged, BOOT stays near VSS, and the
        stage can latch OUT at VNN.
-     - not built yet
-     - The stage must reset without boost. The restart figures must include a power-up from all nodes at
-       0 V without an IN edge, and a restart with BOOT at its leaked level.
-     - ``tests/test_switch_cases.py::test_power_up_with_in_high_leaves_boot_unboosted`` shows the switch's
-       part (BOOT at +0.04 V); ``build:cell:hipnel_nls:power_up_without_boost``.
+     - handled on the schematic
+     - The keepers set the stage by IN alone while the pull-ups have only VDD of drive. The third inverter
+       of the switch is wide (4/0.35 um) so that it holds N2, and with it N1, near VSS while VDD ramps.
+     - the standby bench powers every copy up from 0 V (VDD in 1 us, then VNN at the copy's ramp) with IN
+       held low or high; its distances count in ``restart_in_low`` and ``restart_in_high``. N1 peaks at
+       0.27 V during the ramp at ss_cold, inside ``junction_forward``.
    * - S2
      - In standby with IN high, MN5 ties OUT to VNN, which nothing drives once the pump stops, and leakage
        lifts both.
-     - not built yet
-     - OUT must be driven to VSS in standby with IN high (a standby path for OUT, or a VNN-to-VSS clamp),
-       and the standby bench must model the stopped pump by its capacitance and leakage, not an ideal
-       0 V source.
-     - ``build:cell:hipnel_nls:standby_in_high_undriven_vnn``.
+     - handled on the schematic
+     - The standby bench models the stopped pump as its 100 pF reservoir, discharged through 10 kOhm and
+       then held through 1 MOhm for 400 us, four time constants. ``hipnel hold`` finds the largest hold
+       resistance at each corner from the standby operating point (``design/standby_hold.txt``): 5.0 GOhm
+       at ss_cold, 6.3 GOhm at tt, and above 100 GOhm at ff_hot, where VNN's own junctions hold it at
+       28 mV. The datasheet must state the least as the requirement on the pump.
+     - ``standby_in_high`` (16.7 mV on the schematic); ``tests/test_standby.py`` (the hold run against the
+       standby bench at 1 MOhm, and the committed report against a fresh run).
    * - S3
      - A 100 us hold is too short to leak N1 and BOOT to their DC levels, so the stress bench cannot show
        the forward bias after a long hold, and the extracted netlist lacks the junction's leakage.
-     - switch handled, bench not built yet
-     - The stress bench must start each edge from N1 and BOOT at their leaked DC levels, at every corner.
-     - ``tests/test_switch_cases.py`` starts the switch's falling edge with N1 and BOOT at VSS and at
-       -0.6 V, set as initial conditions, with the kit junction;
-       ``build:cell:hipnel_nls:long_hold_from_leaked_levels``.
+     - handled on the schematic
+     - The stress bench sets BOOT and N1 of the boosted switch as initial conditions before each IN edge:
+       at the held state's operating point, at VSS and half-way to V1.
+     - ``stress_1v8``, ``stress_5v0`` and ``junction_forward``; ``tests/test_stress_bench.py``.
    * - S4
      - The Verilog model calls VNN 1, so VNN-domain logic that reads OUT sees the opposite level.
      - not built yet
@@ -170,6 +176,57 @@ Cases of the second review
        shifter's edges, checked at every corner with the inputs at opposite rails.
      - ``build:cell:hipnel_mux4:break_before_make``.
 
+Cases of the third review
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Status
+     - Fix, or the reason for none
+     - Test, run or pending row
+   * - R1
+     - A push through a low-resistance switch charges the stopped pump's reservoir through MN5 with IN high,
+       so every correct design fails ``standby_in_high``.
+     - handled
+     - OUT is pushed by 1 uA for 1 us and read at the end of the push, which puts 1 pC (10 mV) into the
+       reservoir.
+     - ``standby_in_high``: 16.7 mV at ff_hot on the schematic, of which 10 mV is the reservoir.
+   * - R2
+     - With IN held high, the leakage of MP1 and MP2 lifts BOOT and N1 above VSS until MN2 conducts, and
+       the island is forward-biased against MN2's source.
+     - fixed
+     - MP1 goes from 2/0.15 um to 2/0.25 um. The operating point puts N1 at +0.200 V (tt), +0.145 V
+       (ss_cold) and +0.310 V (ff_hot) before, and at +0.102 V, +0.144 V and +0.014 V after; at tt and
+       ss_cold the level is set by junction leakage, not by MP1. MP2 is widened to 3 um so that BOOT still
+       precharges ahead of N1 (row 19), and BOOT is back at 99% of VDD 2.2 ns (tt), 2.9 ns (ss_cold) and
+       1.8 ns (ff_hot) after IN falls, against 50 ns of low time. ``boot_low`` and ``boot_prediction``
+       still hold after extraction (-1.252 V and 2.3% at their worst).
+     - ``tests/test_switch_cases.py`` (the held level and the precharge time at three corners).
+   * - R3
+     - A 400-run refinement budget cannot finish a search.
+     - not built yet
+     - The refinement is a later part of the plan.
+     - ``build:step:refinement``.
+   * - R4
+     - Device-table faults that rebuild only the netlists stop being caught once layouts exist.
+     - handled
+     - ``mn1_thin_oxide`` rebuilds the netlists and the switch's layout (``make netlists layout``).
+       ``mn6_removed`` and ``pullup_quarter_width`` rebuild the netlists only, because the shifter has no
+       layout yet; their builds must grow with that layout. The table patches are written from the
+       committed files by ``tests/faults/write_patches.py``.
+     - the faults check; ``tests/test_faults.py``.
+   * - R5
+     - The standby and stress sequences run hundreds of microseconds.
+     - handled
+     - The standby bench runs eight copies of the shifter in one deck at each corner, with a 500 ns maximum
+       step and breakpoints every 10 ns through each fast phase. The stress bench reruns the transient and
+       standby decks with every node saved, and its edges from leaked levels in one more deck.
+     - ``.ci/run`` step times.
+
 Found while building the shifter
 --------------------------------
 
@@ -183,7 +240,7 @@ Found while building the shifter
      - Fix, or the reason for none
      - Test or run
    * - 13
-     - The plan sets the pull-down drive at |VNN| minus the threshold of MN3 or MN4 with its body at VNN
+     - The plan sets the pull-down drive at the magnitude of VNN minus the threshold of MN3 or MN4 with its body at VNN
        (about 1.25 V at tt). MN4 holds the cross-coupled gate far lower in its subthreshold region, at
        -0.62 V at tt, -0.85 V at ss_cold and -0.54 V at ff_hot, so the pull-down sees about 2.7 V, as much
        as the boosted pull-up.
@@ -193,23 +250,68 @@ Found while building the shifter
      - ``tests/test_sizing.py`` (the level against the shifter's own operating point, within 0.1 V).
    * - 14
      - MN5 and MP3 share their gate, so both conduct while stage1 ramps through about 1.7 V of its 4.8 V
-       swing. With MN5 at 2 um and MP3 at 4 um this took 6.1 to 6.3 pJ a cycle on the schematic, against
-       the design target of 6 pJ.
+       swing. With the first cut of the stage (MN5 at 2 um, MP3 at 4 um) this took 6.1 to 6.3 pJ a cycle on
+       the schematic, against the design target of 6 pJ.
      - low
-     - MN5 at 1 um and MP3 at 2 um still move OUT within 2.8 ns and bring the cycle to 5.3 to 5.5 pJ. The
-       refinement takes both sizes among its variables.
+     - MN5 at 1 um and MP3 at 2 um. With the stage of rows 17 to 20 the cycle takes 5.57 to 5.71 pJ and the
+       delays stay under 3.5 ns at 1.5 V. The refinement takes both sizes among its variables.
      - ``energy_cycle`` and the delay rows on the schematic.
    * - 15
      - The pull-up must overcome the pull-down and the keeper of its own stage node together.
      - medium
      - The pull-up's width gives twice their current at the worst corner, with BOOT at the target V1
-       (3.3 um against a 0.5/0.5 um pull-down). At a quarter of that width the stage still flips at tt and
-       ff_hot, in 4.5 and 3.5 ns, but not at ss_cold.
+       (4.95 um against a 0.5/0.5 um pull-down and a 0.42/2 um keeper). At a quarter of that width the
+       stage still flips at tt and ff_hot, but OUT reaches VNN 30 ns after IN at ss_cold.
      - the fault ``pullup_quarter_width`` against ``spec:delay_to_vnn``.
    * - 16
-     - At VDD 1.0 V the shifter switches within 10 ns only at ff_hot. At tt its delays are 30 and 35 ns, and
-       at ss_cold OUT settles too late, because the switch's delay chain is slow there (second review, L2).
+     - At VDD 1.0 V the shifter switches within 10 ns only at ff_hot (6.8 and 7.2 ns). At tt and ss_cold
+       OUT does not follow IN within the half-period, because the switch's delay chain is slow there
+       (second review, L2).
      - low
      - Not fixed here. The 1.0 V row is a stretch row, and the refinement takes the chain's sizes among its
        variables.
      - the stretch row ``vdd_1v0_switching``, printed.
+   * - 17
+     - The stage nodes overshoot VDD at each edge and forward-bias the off pull-up's drain, by up to 0.76 V
+       at ff_hot with the first cut. A long keeper (0.42/8 um) couples one stage node's 4.8 V swing onto the
+       other through its gate, and the pull-up that turns off injects its channel charge into a stage node
+       that nothing else holds yet.
+     - high
+     - The keepers are 0.42/2 um, and each stage node carries a 5 V NMOS capacitor to VNN (3/1.5 um),
+       inverted while the node is high. The pull-up widens to 4.95 um, because the shorter keeper draws more.
+     - ``stress_5v0`` (5.06 V) and ``junction_forward`` on the schematic.
+   * - 18
+     - The 100 ps edges of IN kick the drains of the switch's long inverters through their gates: d1 and d2
+       went 0.32 to 0.43 V beyond the rails and the third inverter saw 2.08 V between drain and gate.
+     - high
+     - Each inverter drives a gate several times its own half gate capacitance (inv1 0.42/0.5 um, inv2
+       p 0.42/0.75 and n 0.42/1 um, inv3 p 0.84/0.5 and n 4/0.35 um).
+     - ``stress_1v8`` (1.80 V) and ``junction_forward`` on the schematic.
+   * - 19
+     - When IN falls, MN1 stays on with its gate at VSS while N1 is below its threshold, so BOOT cannot
+       precharge until N2 has risen and lifted N1. A late N2 keeps the pull-up on against the other side
+       (600 uA from VNN, 10 to 23 pJ a cycle), and an early, fast N2 lifts N1 above BOOT and above VSS.
+     - high
+     - N2 rises early, but through the chain's slow path, and MP2 is 3 um wide, so that BOOT stays ahead of
+       N1. The trade between this and energy is the refinement's to make.
+     - ``junction_forward`` and ``energy_cycle`` (5.71 pJ) on the schematic.
+   * - 20
+     - At power-up at ss_cold, every device is below threshold while VDD ramps through 0.6 V, and N1 rises
+       with N2 and BOOT by capacitive division to 0.30 V.
+     - medium
+     - The third inverter's NMOS is 4 um wide, which holds N2 near VSS; N1 then peaks at 0.27 V.
+     - ``junction_forward`` (the standby stimulus of the stress bench).
+   * - 21
+     - MP1 at 4/0.5 um, the first repair of R2, couples IN's edge into node X through its gate and lifts X
+       0.45 V above VDD.
+     - medium
+     - MP1 is 2/0.25 um.
+     - ``junction_forward``.
+   * - 22
+     - spicelib keeps a copy of the whole data block for each trace it reads from a raw file, so the stress
+       bench's 989 traces took more than 20 GB, and ``hipnel.ngspice`` took a printed figure whose name
+       starts with ``error`` for an ngspice error.
+     - medium
+     - ``hipnel.measure.read`` asks for every trace when it opens the file, and the error pattern needs a
+       word boundary after ``Error``.
+     - ``tests/test_ngspice.py``; the stress bench in ``signoff run``.

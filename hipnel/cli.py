@@ -1,7 +1,8 @@
 import argparse
 import sys
+import tempfile
 
-from . import ROOT, bootstrap, design, kit, sizing, spice
+from . import ROOT, bootstrap, design, kit, ngspice, sizing, spice, standby
 
 
 def netlist(arguments):
@@ -22,6 +23,15 @@ def report(arguments):
     print(text, end="")
 
 
+def hold(arguments):
+    cells = "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in ("hipnel_bootsw", design.SHIFTER))
+    with tempfile.TemporaryDirectory(prefix="hipnel-hold-") as scratch:
+        text = standby.hold_report(kit.corners(), cells, scratch)
+    if arguments.output:
+        spice.write(arguments.output, text)
+    print(text, end="")
+
+
 def layout(arguments):
     from . import layout as drawing
     drawing.build(table=arguments.table)
@@ -37,10 +47,14 @@ def main(argv=None):
     told = commands.add_parser("report", help="equation (1) at every corner, with what was read from the kit")
     told.add_argument("--output")
     told.set_defaults(run=report)
+    held = commands.add_parser("hold", help="largest hold resistance of the stopped pump at every corner")
+    held.add_argument("--output")
+    held.set_defaults(run=hold)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (design.DesignError, kit.KitError, bootstrap.BootstrapError, sizing.SizingError) as error:
+    except (design.DesignError, kit.KitError, bootstrap.BootstrapError, sizing.SizingError, ngspice.SimulationError,
+            ValueError) as error:
         print(f"hipnel {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -10,6 +10,9 @@ from . import ROOT, design, spice
 
 CELL = "hipnel_bootsw"
 GRID = 0.005  # Magic internal unit with the kit's magicrc
+# The kit's generators centre each device on its origin, so a side that is an odd number of grid units leaves one
+# edge off the grid, and the generator rounds it where the plan does not expect it.
+SIZE_GRID = 2 * GRID
 
 
 class LayoutError(design.DesignError):
@@ -249,8 +252,9 @@ def check_table(devices, island):
             value = getattr(device, field)
             if not 0 < value < 100:
                 raise LayoutError(f"{device.name}.{field} = {value} um is not a size the layout can draw")
-            if abs(value / GRID - round(value / GRID)) > 1e-6:
-                raise LayoutError(f"{device.name}.{field} = {value} um is off the {GRID} um grid")
+            if abs(value / SIZE_GRID - round(value / SIZE_GRID)) > 1e-6:
+                raise LayoutError(f"{device.name}.{field} = {value} um is off the {SIZE_GRID} um grid on which the "
+                                  f"kit's generators centre a device")
         if device.name == "cboost":
             allowed = ("cap_mim_m3_1",)
         elif device.name in ("inv1p", "inv2p", "inv3p", "mp1"):

@@ -27,15 +27,17 @@ def read(path, names):
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     try:
-        raw = RawRead(path, dialect="ngspice", verbose=False)
+        # Traces read one at a time each keep a copy of the whole data block in spicelib, so a raw file with
+        # hundreds of traces is read in one pass.
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
         available = raw.get_trace_names()
         picked = [name for name in available if name != "time" and names(name)] if callable(names) else names
         names = ("time", *picked)
         missing = [name for name in names if name not in available]
         waves = {} if missing else {name: numpy.asarray(raw.get_trace(name).get_wave()) for name in names}
     except Exception as error:
-        # spicelib raises SpiceReadException for most damage, but a plain ValueError for a garbled header number.
-        # It reads the samples only when a trace is asked for, so a truncated file fails here too.
+        # spicelib raises SpiceReadException for most damage, but a plain ValueError for a garbled header number,
+        # and fails on a truncated file as it reads the samples.
         raise MeasureError(f"{path}: unreadable raw file ({error})") from error
     if missing:
         raise MeasureError(f"{path}: no trace {', '.join(missing)} (it holds {', '.join(available)})")

@@ -8,7 +8,7 @@ from . import kit
 
 STARTUP = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
 PRINTED = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", re.M)
-FAILURES = re.compile(r"^(?:Error|.*\berror\b|.*failed|.*Timestep too small|.*singular matrix)", re.I | re.M)
+FAILURES = re.compile(r"^(?:Error\b|.*\berror\b|.*failed|.*Timestep too small|.*singular matrix)", re.I | re.M)
 
 
 class SimulationError(Exception):

@@ -10,20 +10,24 @@ class SizingError(Exception):
 
 
 # FIRST CUT OF THE SWITCH (um)
-# Long-channel first and second inverters delay N2 behind IN by about 1.5 ns, so BOOT is discharged below
-# MN2's threshold before N2 falls. The weak pull-up of the third inverter slows N2's rise, so MN2 is on and
-# holds N1 at VSS while N2 rises.
+# N2 follows IN through three inverters. It must fall only once BOOT has discharged below MN2's threshold, and it
+# must rise early enough to lift N1 back towards VSS, which releases MN1 so that MP1 and MP2 can precharge BOOT,
+# but slowly enough that BOOT stays ahead of N1. Each inverter drives a gate several times its own half gate
+# capacitance, because a long device driven by a 100 ps edge couples the edge into its drain and forward-biases
+# that junction. The wide third NMOS also holds N2, and with it N1, near VSS while VDD ramps up at power-up. MP1 is
+# long enough that its leakage cannot lift a held BOOT and N1 towards forward bias, and small
+# enough that IN's edge does not push node X above VDD through its gate.
 SWITCH = {
-    "mp1": ("pfet_01v8", 2.0, 0.15),
-    "mp2": ("pfet_g5v0d10v5", 2.0, 0.5),
+    "mp1": ("pfet_01v8", 2.0, 0.25),
+    "mp2": ("pfet_g5v0d10v5", 3.0, 0.5),
     "mn1": ("nfet_g5v0d10v5", 1.0, 0.5),
-    "mn2": ("nfet_01v8", 1.0, 0.15),
-    "inv1p": ("pfet_01v8", 0.42, 1.0),
-    "inv1n": ("nfet_01v8", 0.42, 1.0),
-    "inv2p": ("pfet_01v8", 0.42, 1.0),
+    "mn2": ("nfet_01v8", 2.0, 0.15),
+    "inv1p": ("pfet_01v8", 0.42, 0.5),
+    "inv1n": ("nfet_01v8", 0.42, 0.5),
+    "inv2p": ("pfet_01v8", 0.42, 0.75),
     "inv2n": ("nfet_01v8", 0.42, 1.0),
-    "inv3p": ("pfet_01v8", 0.42, 0.5),
-    "inv3n": ("nfet_01v8", 1.0, 0.15),
+    "inv3p": ("pfet_01v8", 0.84, 0.5),
+    "inv3n": ("nfet_01v8", 4.0, 0.35),
 }
 
 # The island's drawn p-well is the least that holds MN1, MN2 and the p-tap ring, on this grid (um).
@@ -31,14 +35,17 @@ ISLAND_GRID = 0.05
 
 # FIRST CUT OF THE STAGE AND THE DRIVER (um)
 # The cascodes (MN3, MN4) are four times the pull-downs, so they do not limit the pull-down current. The keepers
-# are long, so they take about a sixth of the pull-up's current while the stage flips. MN5 and MP3 are kept
-# small because both conduct while stage1 ramps; they still move 200 fF by 3.3 V in about a nanosecond.
+# are short, because the gate of a long keeper couples one stage node's swing onto the other. Each stage node
+# carries a 5 V NMOS capacitor to VNN, inverted while the node is high, so that the channel charge of its pull-up
+# turning off cannot lift the node far above VDD and forward-bias the pull-up's drain. MN5 and MP3 are kept small
+# because both conduct while stage1 ramps; they still move 200 fF by 3.3 V in about a nanosecond.
 STAGE = {
     "invp": ("pfet_01v8", 1.0, 0.15),
     "invn": ("nfet_01v8", 0.5, 0.15),
     "cascode": ("nfet_g5v0d10v5", 2.0, 0.5),
     "pulldown": ("nfet_g5v0d10v5", 0.5, 0.5),
-    "keeper": ("nfet_g5v0d10v5", 0.42, 8.0),
+    "keeper": ("nfet_g5v0d10v5", 0.42, 2.0),
+    "load": ("nfet_g5v0d10v5", 3.0, 1.5),
     "mn5": ("nfet_g5v0d10v5", 1.0, 0.5),
     "mp3": ("pfet_g5v0d10v5", 2.0, 0.5),
     "mn6": ("nfet_g5v0d10v5", 1.0, 0.5),
@@ -54,10 +61,9 @@ WIDTH_GRID = 0.05
 # Cboost's side before it is sized; only the load's charge curve is taken with it.
 CBOOST_START = 9.0
 
-# Levels (V) that BOOT and N1 still hold when N2 starts to fall, a little above the largest seen in the
-# switch's schematic runs with the kit junction on N1 and with linear capacitors (tests/test_v1.py: 0.16 V
-# and 0.05 V). MN2 turns off as BOOT falls through its threshold, so neither reaches VSS, and Cboost is sized
-# to boost from there.
+# Levels (V) that BOOT and N1 still hold when N2 starts to fall, above the largest seen in the switch's schematic
+# runs with the kit junction on N1 and with linear capacitors (tests/test_v1.py: 0.10 V and 0.05 V). MN2 turns
+# off as BOOT falls through its threshold, so neither reaches VSS, and Cboost is sized to boost from there.
 BOOT_START = 0.18
 N1_START = 0.08
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import ROOT, design
+from . import ROOT, design, standby
 
 TEMPLATES = ROOT / "templates"
 
@@ -68,4 +68,6 @@ def views(table=design.TABLE):
     """Every generated schematic and bench, as {path under the project: text}."""
     return {"cells/hipnel_bootsw.spice": render("hipnel_bootsw.spice.j2", "hipnel_bootsw", table),
             "cells/hipnel_nls.spice": render("hipnel_nls.spice.j2", design.SHIFTER, table),
-            "benches/bootstrap.sp": render("bootstrap.sp.j2", "hipnel_bootsw", table, load_line=load_line(table))}
+            "benches/bootstrap.sp": render("bootstrap.sp.j2", "hipnel_bootsw", table, load_line=load_line(table)),
+            "benches/standby.sp": environment().get_template("standby.sp.j2").render(
+                template="templates/standby.sp.j2", **standby.bench())}

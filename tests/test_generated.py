@@ -32,7 +32,7 @@ def test_schematic_names_every_device_of_the_table():
 
 # Entries of the shifter's table that stand for a matched pair, and the instances written from each.
 PAIRS = {"pullup": ("PULLUP1", "PULLUP2"), "cascode": ("MN3", "MN4"), "pulldown": ("PULLDOWN1", "PULLDOWN2"),
-         "keeper": ("KEEPER1", "KEEPER2")}
+         "keeper": ("KEEPER1", "KEEPER2"), "load": ("LOAD1", "LOAD2")}
 
 
 def test_shifter_writes_each_entry_at_its_size():

@@ -57,6 +57,18 @@ def test_table_with_a_garbled_size_fails(tmp_path, size):
     assert not (tmp_path / "build" / "tcl").exists()
 
 
+@pytest.mark.parametrize("side, fails", [("4.68", False), ("4.675", True)])
+def test_capacitor_side_off_the_centring_grid_fails(tmp_path, side, fails):
+    cboost = design.devices(CELL)["cboost"]
+    table = edited(tmp_path, f'model = "cap_mim_m3_1"\nw = {cboost.w:g}', f'model = "cap_mim_m3_1"\nw = {side}')
+    devices, island = design.devices(CELL, table), design.island(CELL, table)
+    if fails:
+        with pytest.raises(layout.LayoutError, match="centre"):
+            layout.plan(devices, island)
+    else:
+        layout.plan(devices, island)
+
+
 def test_island_smaller_than_its_devices_fails(tmp_path):
     pwell_w, _ = design.island(CELL)
     table = edited(tmp_path, f"pwell_w = {pwell_w:g}", "pwell_w = 2")

@@ -6,10 +6,7 @@ import numpy
 import pytest
 from spicelib import RawRead
 
-from hipnel import ROOT, kit, measure, ngspice
-
-sys.path.insert(0, str(ROOT / "benches"))
-import static  # noqa: E402
+from hipnel import ROOT, kit, measure, ngspice, operating
 
 CELLS = ["cells/hipnel_bootsw.spice", "cells/hipnel_nls.spice"]
 
@@ -36,26 +33,26 @@ def test_operating_point_against_the_settled_transient(tmp_path):
     raw = RawRead(str(tmp_path / "settle.raw"))
     time = numpy.abs(raw.get_trace("time").get_wave())
     current = raw.get_trace("i(vneg)").get_wave()
-    for name, at in (("ivnn_out_vnn_na", static.HIGH_UNTIL), ("ivnn_out_gnd_na", static.LOW_UNTIL)):
+    for name, at in (("ivnn_out_vnn_na", operating.HIGH_UNTIL), ("ivnn_out_gnd_na", operating.LOW_UNTIL)):
         settled = abs(numpy.interp(at, time, current)) * 1e9
         assert printed[name] == pytest.approx(settled, rel=0.02), f"{name}: op {printed[name]} nA, tran {settled} nA"
 
 
 def test_nodesets_rename_the_settled_nodes():
-    lines = static.nodesets({"out": -3.3, "xdut.stage1": 1.5, "xdut.xboot1.n1": -1.25}, "high").splitlines()
+    lines = operating.nodesets({"out": -3.3, "xdut.stage1": 1.5, "xdut.xboot1.n1": -1.25}, "high").splitlines()
     assert lines == [".nodeset v(outhigh)=-3.3", ".nodeset v(xhigh.stage1)=1.5", ".nodeset v(xhigh.xboot1.n1)=-1.25"]
 
 
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
-        static.settled(tmp_path / "absent.raw", [1e-6])
+        operating.settled(tmp_path / "absent.raw", [1e-6])
 
 
 def test_garbled_raw_fails(tmp_path):
     path = tmp_path / "settle.raw"
     path.write_bytes(b"Title: settle\nNo. Variables: x\n\x00\x17garbage")
     with pytest.raises(measure.MeasureError):
-        static.settled(path, [1e-6])
+        operating.settled(path, [1e-6])
 
 
 @pytest.mark.ngspice
@@ -87,8 +84,8 @@ write settle.raw
 def test_run_that_ends_before_the_hold_fails(tmp_path, stop, fails):
     ngspice.run(SHORT_DECK.format(stop=stop), tmp_path, "settle")
     if fails:
-        with pytest.raises(static.StaticError, match="ends at"):
-            static.settled(tmp_path / "settle.raw", [1e-6])
+        with pytest.raises(operating.OperatingError, match="ends at"):
+            operating.settled(tmp_path / "settle.raw", [1e-6])
     else:
-        levels, = static.settled(tmp_path / "settle.raw", [1e-6])
+        levels, = operating.settled(tmp_path / "settle.raw", [1e-6])
         assert levels["out"] == pytest.approx(0.5) and levels["xdut.inner"] == pytest.approx(0.75)

@@ -1,6 +1,8 @@
+import tomllib
+
 import pytest
 
-from hipnel import design, kit, ngspice, spice
+from hipnel import ROOT, design, kit, ngspice, spice
 from switch_runs import island_diode, schematic
 
 pytestmark = pytest.mark.ngspice
@@ -55,3 +57,54 @@ def test_power_up_with_in_high_leaves_boot_unboosted(tmp_path):
     values = run(corner, tmp_path, "power-up with IN high", sources, ["meas tran boot_after_v find v(boot) at=2u"], "2u",
                  junction=False)
     assert values["boot_after_v"] > -0.2, f"BOOT reached {values['boot_after_v']:.3f} V at power-up"
+
+
+HELD_DECK = """* hipnel_bootsw held with IN high
+{header}
+{schematic}
+vsupply vdd 0 {vdd:g}
+vground vss 0 0
+vinput in 0 {vdd:g}
+xdut in boot vdd vss hipnel_bootsw
+{load}
+rstage stage vss 100k
+.control
+op
+let n1_held_v = v(xdut.n1)
+let boot_held_v = v(boot)
+print n1_held_v boot_held_v
+.endc
+.end
+"""
+
+
+def forward_limit():
+    rows = tomllib.loads((ROOT / "signoff" / "hipnel.limits.toml").read_text())["spec"]
+    return next(row["max"] for row in rows if row["name"] == "junction_forward")
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_held_high_keeps_n1_within_the_forward_bias_limit(name, tmp_path):
+    """With IN held high, the leakage of MP1 and MP2 lifts BOOT and N1 from V1 until MN2 conducts, and N1 above VSS
+    forward-biases the island against MN2's source. The operating point gives the level they settle at."""
+    corner = kit.corner(name)
+    deck = HELD_DECK.format(header=ngspice.header(corner), schematic=schematic(), vdd=corner.vdd, load=spice.load_line())
+    values = ngspice.run(deck, tmp_path, "held")
+    assert values["n1_held_v"] == pytest.approx(values["boot_held_v"], abs=1e-3)
+    assert values["n1_held_v"] <= forward_limit(), f"{name}: N1 held at {values['n1_held_v']:.4f} V"
+
+
+LOW_TIME = 50e-9  # IN's low time in the transient bench
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_boot_precharges_within_the_low_time_of_in(name, tmp_path):
+    """After a boosted high phase, IN falls and MP1 and MP2 must bring BOOT back to VDD, which turns the stage
+    pull-up off, before IN rises again."""
+    corner = kit.corner(name)
+    sources = ("vsupply vdd 0 {vdd}\nvground vss 0 0\nvinput in 0 pwl(0 0 5n 0 5.1n {vdd} 55n {vdd} 55.1n 0)\n"
+               ".param vdd=%g" % corner.vdd)
+    values = run(corner, tmp_path, "precharge after a boost", sources,
+                 ["meas tran back when v(boot)={0.99*vdd} rise=1 td=55n", "let precharge_ns = (back - 55.05e-9)*1e9",
+                  "print precharge_ns"], "110n", junction=False)
+    assert values["precharge_ns"] < LOW_TIME * 1e9, f"{name}: BOOT back at 99% of VDD {values['precharge_ns']:.2f} ns after IN"

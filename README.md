@@ -14,7 +14,7 @@ writes Magic Tcl for the layouts, and hands the result to `signoff`.
 | Cell | Schematic | Layout | Sign-off |
 |---|---|---|---|
 | `hipnel_bootsw` (bootstrapping switch) | `cells/hipnel_bootsw.spice` | Magic, `lef/hipnel_bootsw.lef` | drc, lvs, pex, lef, `boot_low`, `boot_prediction` |
-| `hipnel_nls` (shifter) | `cells/hipnel_nls.spice` | not yet | `levels`, `transient`, `static` on the schematic |
+| `hipnel_nls` (shifter) | `cells/hipnel_nls.spice` | not yet | `levels`, `transient`, `static`, `standby`, `stress` on the schematic |
 | `hipnel_mux4` (mux) | not yet | not yet | open |
 
 Every item not met yet is listed in `signoff/pending`.
@@ -29,7 +29,8 @@ with the Python packages of `pyproject.toml`):
 
 Other targets: `make size` sizes the stage pull-up and the switch's Cboost again and rewrites
 `design/hipnel_nls.toml` and the netlists, `make report` rewrites `design/bootstrap_report.txt` (equation (1) and
-the stage's drive ratio at every corner), `make netlists` and `make layout` build the views alone.
+the stage's drive ratio at every corner), `make hold` rewrites `design/standby_hold.txt` (the largest resistance
+through which the stopped pump may hold VNN), `make netlists` and `make layout` build the views alone.
 `bash .ci/run` is the CI job.
 
 ## Tools
@@ -47,12 +48,12 @@ The Python packages are numpy, scipy, sympy, jinja2, spicelib and pytest, all ta
 
 | Path | Contents |
 |---|---|
-| `hipnel/` | the package: `kit` (kit parameters), `bootstrap` (equation (1)), `sizing`, `spice`, `measure` (the benches' own waveform measurements), `layout`, `cli` |
+| `hipnel/` | the package: `kit` (kit parameters), `bootstrap` (equation (1)), `sizing`, `spice`, `standby` (the standby sequence and the hold run), `operating` (the held states), `measure` and `stress` (the benches' own measurements), `layout`, `cli` |
 | `templates/` | Jinja2 templates of the schematics, the bench and the Magic scripts |
-| `design/` | the device table and the bootstrap report, both generated |
+| `design/` | the device table, the bootstrap report and the standby hold report, all generated |
 | `cells/` | generated schematics |
-| `benches/` | the bench decks (`bootstrap.sp` generated, the others hand-written), their post scripts and the static bench's command |
+| `benches/` | the bench decks (`bootstrap.sp` and `standby.sp` generated, the others hand-written), their post scripts and the commands of the static and stress benches |
 | `lef/` | LEF views written by Magic |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
-| `tests/` | pytest, with `cases/` (own inputs) and `faults/` (planted faults) |
+| `tests/` | pytest, with `cases/` (own inputs) and `faults/` (planted faults, most written by `faults/write_patches.py`) |
 | `doc/` | the design review |
