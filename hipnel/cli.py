@@ -24,9 +24,8 @@ def report(arguments):
 
 
 def hold(arguments):
-    cells = "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in ("hipnel_bootsw", design.SHIFTER))
     with tempfile.TemporaryDirectory(prefix="hipnel-hold-") as scratch:
-        text = standby.hold_report(kit.corners(), cells, scratch)
+        text = standby.hold_report(kit.corners(), spice.schematics(), scratch)
     if arguments.output:
         spice.write(arguments.output, text)
     print(text, end="")

@@ -2,7 +2,7 @@ import math
 import tempfile
 from pathlib import Path
 
-from . import ROOT, bootstrap, design, kit, layout, ngspice, spice
+from . import bootstrap, design, kit, layout, ngspice, spice
 
 
 class SizingError(Exception):
@@ -14,9 +14,9 @@ class SizingError(Exception):
 # must rise early enough to lift N1 back towards VSS, which releases MN1 so that MP1 and MP2 can precharge BOOT,
 # but slowly enough that BOOT stays ahead of N1. Each inverter drives a gate several times its own half gate
 # capacitance, because a long device driven by a 100 ps edge couples the edge into its drain and forward-biases
-# that junction. The wide third NMOS also holds N2, and with it N1, near VSS while VDD ramps up at power-up. MP1 is
-# long enough that its leakage cannot lift a held BOOT and N1 towards forward bias, and small
-# enough that IN's edge does not push node X above VDD through its gate.
+# that junction. The wide third NMOS also holds N2, and with it N1, near VSS while VDD ramps up at power-up.
+# MP1 is long enough that its leakage cannot lift a held BOOT and N1 towards forward bias, and small enough that
+# IN's edge does not push node X above VDD through its gate.
 SWITCH = {
     "mp1": ("pfet_01v8", 2.0, 0.25),
     "mp2": ("pfet_g5v0d10v5", 3.0, 0.5),

@@ -5,6 +5,7 @@ import jinja2
 from . import ROOT, design, standby
 
 TEMPLATES = ROOT / "templates"
+CELLS = ("hipnel_bootsw", design.SHIFTER)
 
 
 def environment():
@@ -57,6 +58,11 @@ def write(path, text):
     if not path.exists() or path.read_text() != text:
         path.write_text(text)
     return path
+
+
+def schematics():
+    """The committed schematic of every cell, as one netlist."""
+    return "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS)
 
 
 def load_line(table=design.TABLE):

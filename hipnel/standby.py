@@ -35,7 +35,7 @@ DISCHARGE = 10e3
 HOLD_RESISTANCE = 1e6
 PUSH_CURRENT = 1e-6
 
-# Fast phases are paced at 10 ns, the rest run at the bench's maximum step (R5 of the design review).
+# Fast phases are paced at 10 ns, the rest run at the bench's maximum step.
 PACE = 10 * NS
 MAXIMUM_STEP = 500 * NS
 

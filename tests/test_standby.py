@@ -5,11 +5,10 @@ import pytest
 from hipnel import ROOT, kit, ngspice, spice, standby
 
 BENCH = ROOT / "benches" / "standby.sp"
-CELLS = ["cells/hipnel_bootsw.spice", "cells/hipnel_nls.spice"]
 
 
 def cells(drop=None):
-    text = "".join((ROOT / path).read_text() for path in CELLS)
+    text = spice.schematics()
     if drop:
         text, count = re.subn(rf"(?m)^{drop} .*\n", "", text)
         assert count == 1, f"no line {drop} in the schematic"

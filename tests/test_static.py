@@ -6,19 +6,22 @@ import numpy
 import pytest
 from spicelib import RawRead
 
-from hipnel import ROOT, kit, measure, ngspice, operating
-
-CELLS = ["cells/hipnel_bootsw.spice", "cells/hipnel_nls.spice"]
+from hipnel import ROOT, kit, measure, ngspice, operating, spice
 
 
-def run_static(corner, folder, cells=CELLS):
-    """The static bench as signoff runs it: a header with the corner's models and parameters, and the netlist."""
+def signoff_files(corner, folder, netlist=None):
+    """What signoff hands a command bench: a header with the corner's models and parameters, and the netlist."""
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(ngspice.header(corner))
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / path).read_text() for path in cells))
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist))
+    cells = folder / "cells.spice"
+    cells.write_text(spice.schematics() if netlist is None else netlist)
+    return header, cells
+
+
+def run_static(corner, folder, netlist=None):
+    header, cells = signoff_files(corner, folder, netlist)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells))
     return subprocess.run([sys.executable, str(ROOT / "benches" / "static.py")], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
@@ -57,7 +60,7 @@ def test_garbled_raw_fails(tmp_path):
 
 @pytest.mark.ngspice
 def test_netlist_without_the_shifter_fails(tmp_path):
-    done = run_static(kit.corner("tt"), tmp_path, cells=CELLS[:1])
+    done = run_static(kit.corner("tt"), tmp_path, netlist=(ROOT / "cells" / "hipnel_bootsw.spice").read_text())
     assert done.returncode != 0
 
 

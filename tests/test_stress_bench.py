@@ -1,14 +1,12 @@
 import sys
 
-import numpy
 import pytest
 
-from hipnel import ROOT, kit, ngspice, operating, stress
+from hipnel import ROOT, kit, operating, stress
+from test_static import signoff_files
 
 sys.path.insert(0, str(ROOT / "benches"))
 import stress as bench  # noqa: E402
-
-CELLS = ["cells/hipnel_bootsw.spice", "cells/hipnel_nls.spice"]
 
 
 def levels(n1):
@@ -64,10 +62,7 @@ def test_off_pullup_holds_vdd_minus_vnn_across_its_drain(tmp_path):
     """With IN held high, pull-up 2 is off with its gate, source and bulk at VDD and its drain at VNN, so the reader
     must give it exactly VDD minus VNN, 4.8 V, between the drain and one of the others."""
     corner = kit.corner("tt")
-    header = tmp_path / "header.spice"
-    header.write_text(ngspice.header(corner))
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join((ROOT / path).read_text() for path in CELLS))
+    header, netlist = signoff_files(corner, tmp_path)
     operating.held(str(header), str(netlist), tmp_path)
     devices = [device for device in stress.flatten(netlist.read_text(), "hipnel_nls", "xdut",
                                                    ["in", "out", "vdd", "vnn", "vss"])
