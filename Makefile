@@ -7,7 +7,7 @@ TABLE := design/hipnel_nls.toml
 LAYOUTS := build/gds/hipnel_bootsw.gds
 SOURCES := $(wildcard hipnel/*.py)
 
-.PHONY: all install netlists layout size report hold test test-v1 signoff clean
+.PHONY: all install netlists layout size refine report hold test test-v1 signoff clean
 
 all: signoff
 
@@ -28,10 +28,18 @@ layout: $(LAYOUTS)
 $(LAYOUTS) &: $(TABLE) $(SOURCES) $(wildcard templates/magic/*) | install
 	hipnel layout
 
-# SIZING (not part of the default build)
+# SIZING (not part of the default build): the first cut, then the refinement from it into the device table, and
+# the views and reports that follow from the table
 size: install
 	hipnel size
+
+refine: install
+	hipnel refine
 	hipnel netlist
+	hipnel layout
+	hipnel report --output design/bootstrap_report.txt
+	hipnel hold --output design/standby_hold.txt
+	cp build/lef/hipnel_bootsw.lef lef/hipnel_bootsw.lef
 
 report: install
 	hipnel report --output design/bootstrap_report.txt

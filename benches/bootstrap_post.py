@@ -5,7 +5,7 @@ from pathlib import Path
 # The project's own package comes first, so that a patched copy of the project is the one that runs.
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hipnel import bootstrap, kit, ngspice  # noqa: E402
+from hipnel import bootstrap, design, kit, ngspice  # noqa: E402
 
 
 def main():
@@ -17,7 +17,10 @@ def main():
     n1_start = ngspice.figure(values, "n1_start_v", log)
     corner = kit.Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
                         float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_CAP"], {})
-    prediction = bootstrap.predict(corner, vb0=boot_start, vn1=n1_start, folder=folder / "load")
+    # The prediction takes its sizes from the device table that the netlist was written from: the committed one, or
+    # the one that HIPNEL_TABLE names (the refinement's candidates).
+    table = Path(os.environ.get("HIPNEL_TABLE", design.TABLE))
+    prediction = bootstrap.predict(corner, table, vb0=boot_start, vn1=n1_start, folder=folder / "load")
     print(f"v1_predicted_v = {prediction.v1:.5f}")
     print(f"cppw_ff = {prediction.cppw * 1e15:.4f}")
     print(f"cload_ff = {prediction.cload * 1e15:.4f}")
@@ -27,6 +30,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (KeyError, OSError, bootstrap.BootstrapError, kit.KitError, ngspice.SimulationError) as error:
+    except (KeyError, OSError, bootstrap.BootstrapError, design.DesignError, kit.KitError,
+            ngspice.SimulationError) as error:
         print(f"bootstrap_post: {error!r}", file=sys.stderr)
         sys.exit(1)

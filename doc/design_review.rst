@@ -150,11 +150,11 @@ Cases of the second review
      - handled on the schematic
      - The standby bench models the stopped pump as its 100 pF reservoir, discharged through 10 kOhm and
        then held through 1 MOhm for 400 us, four time constants. ``hipnel hold`` finds the largest hold
-       resistance at each corner from the standby operating point (``design/standby_hold.txt``): 5.0 GOhm
-       at ss_cold, 6.3 GOhm at tt, and above 100 GOhm at ff_hot, where VNN's own junctions hold it at
-       28 mV. The datasheet must state the least as the requirement on the pump.
-     - ``standby_in_high`` (16.7 mV on the schematic); ``tests/test_standby.py`` (the hold run against the
-       standby bench at 1 MOhm, and the committed report against a fresh run).
+       resistance at each corner from the standby operating point (``design/standby_hold.txt``). With the
+       refined sizes it is 5.0 GOhm at tt, 4.0 GOhm at ss_cold and 1.0 GOhm at ff_hot, where VNN's own
+       junctions hold it at 37 mV (row 25). The datasheet must state the least as the requirement on the pump.
+     - ``standby_in_high`` (22.5 mV on the schematic, the refinement's end rows); ``tests/test_standby.py``
+       (the hold run against the standby bench at 1 MOhm, and the committed report against a fresh run).
    * - S3
      - A 100 us hold is too short to leak N1 and BOOT to their DC levels, so the stress bench cannot show
        the forward bias after a long hold, and the extracted netlist lacks the junction's leakage.
@@ -208,9 +208,16 @@ Cases of the third review
      - ``tests/test_switch_cases.py`` (the held level and the precharge time at three corners).
    * - R3
      - A 400-run refinement budget cannot finish a search.
-     - not built yet
-     - The refinement is a later part of the plan.
-     - ``build:step:refinement``.
+     - handled
+     - ``hipnel refine`` keeps one ngspice per corner (``ngspice -p``), loads its deck once and moves the
+       sizes with ``alterparam`` and ``reset``; seven ratio variables; the transient bench, the settling run
+       of the static bench and the 1.3 V point in the loop; the standby, stress, levels, bootstrap and static
+       benches and the 40 mismatch samples once at the end; a budget of 60 candidate points. On this
+       machine the deck loads in about 0.3 s and a reset takes about 0.06 s, against 1 to 4 s for a
+       candidate's runs at one corner. ``make refine`` ran 44 candidate points (COBYQA stopped at its
+       last trust radius) and 372 ngspice runs in 292 s (``design/refinement_report.txt``).
+     - ``tests/test_refine.py`` (a bounded search at tt from the committed sizes, the loop's figures
+       against the benches run on their own at tt and ff_hot, the budget, bound and missing-figure errors).
    * - R4
      - Device-table faults that rebuild only the netlists stop being caught once layouts exist.
      - handled
@@ -226,6 +233,36 @@ Cases of the third review
        step and breakpoints every 10 ns through each fast phase. The stress bench reruns the transient and
        standby decks with every node saved, and its edges from leaked levels in one more deck.
      - ``.ci/run`` step times.
+
+Cases of the layout and sizing review
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Status
+     - Fix, or the reason for none
+     - Test, run or pending row
+   * - L1
+     - The switch's layout cannot be placed twice mirrored, its only edge pin is IN, no metal5 blockage
+       covers Cboost, and its floorplan is code that draws single fingers and places no subcell.
+     - not built yet
+     - Floorplans as data realised by one placer, a halo for each cell, and metal5 blocked over Cboost.
+     - ``build:cell:hipnel_nls`` (the shifter's layout needs the placer).
+   * - L2
+     - The delay chain sets the delay at low supply: at ss_cold and 1.0 V, N2 falls about 115 ns after IN.
+     - handled, not fixed
+     - The refinement takes the chain's second inverter among its variables (``chain_strength``). It makes
+       the chain slightly slower, not faster (lengths 0.82 and 1.09 um against 0.75 and 1 um), because N2
+       must fall only once BOOT has discharged, and the island's junction at MN2's source is the bound that
+       holds the energy at ff_hot (row 23). With the refined sizes the chain takes 57 to 81% of the delay at
+       1.3 V, and at 1.0 V OUT follows IN within the half-period only at ff_hot (8.1 and 7.9 ns, the chain
+       5.8 and 5.7 ns of them).
+     - ``design/refinement_report.txt`` (the supplies table); the stretch row ``vdd_1v0_switching``,
+       printed at every corner.
 
 Found while building the shifter
 --------------------------------
@@ -253,23 +290,24 @@ Found while building the shifter
        swing. With the first cut of the stage (MN5 at 2 um, MP3 at 4 um) this took 6.1 to 6.3 pJ a cycle on
        the schematic, against the design target of 6 pJ.
      - low
-     - MN5 at 1 um and MP3 at 2 um. With the stage of rows 17 to 20 the cycle takes 5.57 to 5.71 pJ and the
-       delays stay under 3.5 ns at 1.5 V. The refinement takes both sizes among its variables.
+     - MN5 at 1 um and MP3 at 2 um in the first cut, where the cycle takes 5.57 to 5.71 pJ. The refinement
+       takes both among its variables and brings them to 0.5 and 1 um, the lower bound of ``driver_scale``:
+       5.51 to 5.69 pJ, with the delays under 3.8 ns at 1.5 V (``design/refinement_report.txt``).
      - ``energy_cycle`` and the delay rows on the schematic.
    * - 15
      - The pull-up must overcome the pull-down and the keeper of its own stage node together.
      - medium
      - The pull-up's width gives twice their current at the worst corner, with BOOT at the target V1
-       (4.95 um against a 0.5/0.5 um pull-down and a 0.42/2 um keeper). At a quarter of that width the
-       stage still flips at tt and ff_hot, but OUT reaches VNN 30 ns after IN at ss_cold.
+       (4.95 um against a 0.5/0.5 um pull-down and a 0.42/2 um keeper); the refinement takes 4.83 um. At a
+       quarter of the width the stage still flips at tt and ff_hot, but not in time at ss_cold.
      - the fault ``pullup_quarter_width`` against ``spec:delay_to_vnn``.
    * - 16
      - At VDD 1.0 V the shifter switches within 10 ns only at ff_hot (6.8 and 7.2 ns). At tt and ss_cold
        OUT does not follow IN within the half-period, because the switch's delay chain is slow there
        (second review, L2).
      - low
-     - Not fixed here. The 1.0 V row is a stretch row, and the refinement takes the chain's sizes among its
-       variables.
+     - Not fixed. The 1.0 V row is a stretch row; the refinement takes the chain among its variables and
+       makes it slower, not faster (L2).
      - the stretch row ``vdd_1v0_switching``, printed.
    * - 17
      - The stage nodes overshoot VDD at each edge and forward-bias the off pull-up's drain, by up to 0.76 V
@@ -315,3 +353,27 @@ Found while building the shifter
      - ``hipnel.measure.read`` asks for every trace when it opens the file, and the error pattern needs a
        word boundary after ``Error``.
      - ``tests/test_ngspice.py``; the stress bench in ``signoff run``.
+   * - 23
+     - The first refinement held the loop's forward bias at the row's 0.3 V and chose a point at 0.300 V
+       (ff_hot) in the loop's transient, which the stress bench, with its edges from leaked levels, put at
+       0.316 V (tt) and 0.322 V (ff_hot). The junction that binds is the island's, at MN2's source, as BOOT
+       discharges into N1 after IN rises.
+     - medium
+     - The loop holds its forward bias 0.05 V inside the row (0.25 V), the first cut's gap between the two
+       (0.229 V against 0.271 V at ss_cold) with room to spare. The refined point reads 0.250 V in the loop
+       and 0.272 V on the stress bench.
+     - ``junction_forward``; ``tests/test_refine.py`` (the loop's bounds from the rows).
+   * - 24
+     - Extraction lifts BOOT's low level by about 0.09 V (-1.344 V on the schematic, -1.252 V after
+       extraction, ss_cold, first cut), so a loop that held the schematic at Cboost's target of -1.25 V
+       would leave ``boot_low`` near its -1.15 V limit after extraction.
+     - medium
+     - The loop holds the schematic's level at -1.35 V, 0.10 V below the target.
+     - ``boot_low`` after extraction in ``signoff run``.
+   * - 25
+     - A refinement that scaled MN6 with MN5 and MP3 took MN6 to 0.5 um for 0.1 pJ and brought the pump's
+       hold requirement at ff_hot from above 100 GOhm to 0.50 GOhm.
+     - low
+     - MN6 holds OUT at VSS in standby and stays at its first cut, 1 um. MP3 at 1 um still lowers the
+       requirement, to 1.0 GOhm at ff_hot (``design/standby_hold.txt``), which the datasheet must state.
+     - ``tests/test_standby.py`` (the committed hold report against a fresh run).

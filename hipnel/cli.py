@@ -2,7 +2,7 @@ import argparse
 import sys
 import tempfile
 
-from . import ROOT, bootstrap, design, kit, ngspice, sizing, spice, standby
+from . import ROOT, bootstrap, design, kit, ngspice, refine, sizing, spice, standby
 
 
 def netlist(arguments):
@@ -12,8 +12,18 @@ def netlist(arguments):
 
 
 def size(arguments):
-    path = sizing.write_table(arguments.table)
+    path = sizing.write_table()
     print(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path)
+
+
+def refined(arguments):
+    corners = arguments.corners.split(",") if arguments.corners else None
+    outcome = refine.refine(start_table=arguments.start, output=arguments.table, budget=arguments.budget,
+                            corner_names=corners)
+    print(f"{len(outcome.candidates)} candidate points, {outcome.runs} ngspice runs in {outcome.seconds:.0f} s; "
+          f"candidate {outcome.chosen.number} chosen, {outcome.chosen.objective:.3f} pJ at tt")
+    print(spice.shown(arguments.table))
+    print(spice.shown(refine.REPORT))
 
 
 def report(arguments):
@@ -40,7 +50,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="hipnel")
     parser.add_argument("--table", default=design.TABLE, help="device table")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("size", help="first-cut sizes into the device table").set_defaults(run=size)
+    commands.add_parser("size", help="first-cut sizes into design/first_cut.toml").set_defaults(run=size)
+    improved = commands.add_parser("refine", help="the sizes refined over ngspice runs, into the device table")
+    improved.add_argument("--start", default=design.FIRST_CUT, help="device table to start from")
+    improved.add_argument("--budget", type=int, default=refine.BUDGET, help="candidate points, at most")
+    improved.add_argument("--corners", help="corners to run, separated by commas (default: every corner)")
+    improved.set_defaults(run=refined)
     commands.add_parser("netlist", help="schematics and benches from the device table").set_defaults(run=netlist)
     commands.add_parser("layout", help="Magic layout from the device table").set_defaults(run=layout)
     told = commands.add_parser("report", help="equation (1) at every corner, with what was read from the kit")
@@ -53,7 +68,7 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (design.DesignError, kit.KitError, bootstrap.BootstrapError, sizing.SizingError, ngspice.SimulationError,
-            ValueError) as error:
+            refine.RefineError, ValueError) as error:
         print(f"hipnel {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -5,6 +5,7 @@ from pathlib import Path
 from . import ROOT
 
 TABLE = ROOT / "design" / "hipnel_nls.toml"
+FIRST_CUT = ROOT / "design" / "first_cut.toml"
 SHIFTER = "hipnel_nls"
 
 
@@ -63,3 +64,24 @@ def island(cell, path=TABLE):
     if not entry:
         raise DesignError(f"{path}: {cell} has no island")
     return float(entry["pwell_w"]), float(entry["pwell_h"])
+
+
+def islands(path=TABLE):
+    """The drawn island of every cell that has one, as {cell: (width, height)} (um)."""
+    return {cell: island(cell, path) for cell, entries in load(path).items() if "island" in entries}
+
+
+def table_text(header, cells, islands=None):
+    """A device table: a comment line, then each cell's island and its devices, in the given order. The cells are
+    {cell: {name: Device}}."""
+    islands = islands or {}
+    lines = [f"# {header}", ""]
+    for cell, found in cells.items():
+        if cell in islands:
+            width, height = islands[cell]
+            lines += [f"[{cell}.island]", f"pwell_w = {width:.4g}", f"pwell_h = {height:.4g}", ""]
+        for device in found.values():
+            lines += [f"[{cell}.{device.name}]", f'model = "{device.model}"', f"w = {device.w:g}", f"l = {device.l:g}"]
+            lines += [f"nf = {device.nf}"] if device.nf > 1 else []
+            lines.append("")
+    return "\n".join(lines[:-1]) + "\n"

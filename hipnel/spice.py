@@ -20,7 +20,8 @@ def shown(path):
 
 
 def number(value):
-    return f"{value:.6g}"
+    """A size as written on an instance: a number, or a parameter expression in braces as it stands."""
+    return value if isinstance(value, str) else f"{value:.6g}"
 
 
 def instance_lines(devices):
@@ -43,9 +44,10 @@ def instance_lines(devices):
     return {"fet": fet, "cap": cap}
 
 
-def render(template, cell, table=design.TABLE, **extra):
-    """One generated netlist or deck: the template filled with the sizes of one cell of the device table."""
-    devices = design.devices(cell, table)
+def render(template, cell, table=design.TABLE, devices=None, **extra):
+    """One generated netlist or deck: the template filled with the sizes of one cell of the device table, or with
+    the devices given ({name: Device})."""
+    devices = design.devices(cell, table) if devices is None else devices
     text = environment().get_template(template).render(
         table=shown(table),
         template=f"templates/{template}", **instance_lines(devices), devices=devices, **extra)
@@ -63,6 +65,32 @@ def write(path, text):
 def schematics():
     """The committed schematic of every cell, as one netlist."""
     return "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS)
+
+
+def netlist(cells, table=design.TABLE):
+    """The schematic of every cell, as one netlist, from devices given as {cell: {name: Device}}."""
+    return "".join(render(f"{cell}.spice.j2", cell, table, devices=cells[cell]) for cell in CELLS)
+
+
+def parameter(cell, device, field):
+    """The name of the .param that stands for one size in a parametric netlist."""
+    return f"{cell}__{device}__{field}"
+
+
+def parametric(cells, table=design.TABLE):
+    """The netlist of netlist() with every width and length a .param, and those parameters at the given sizes:
+    (netlist, {parameter: value})."""
+    values, standing = {}, {}
+    for cell, found in cells.items():
+        standing[cell] = {}
+        for name, device in found.items():
+            sizes = {}
+            for field in ("w", "l"):
+                key = parameter(cell, name, field)
+                values[key] = getattr(device, field)
+                sizes[field] = "{" + key + "}"
+            standing[cell][name] = design.Device(name, device.model, sizes["w"], sizes["l"], device.nf)
+    return netlist(standing, table), values
 
 
 def load_line(table=design.TABLE):

@@ -12,10 +12,10 @@ def test_committed_views_equal_the_rendered_ones(path):
 
 
 @pytest.mark.ngspice
-def test_committed_device_table_equals_a_fresh_sizing(tmp_path):
-    table = tmp_path / "hipnel_nls.toml"
+def test_committed_first_cut_equals_a_fresh_sizing(tmp_path):
+    table = tmp_path / "first_cut.toml"
     sizing.write_table(table)
-    assert table.read_text() == design.TABLE.read_text(), "run 'make size' and commit design/hipnel_nls.toml"
+    assert table.read_text() == design.FIRST_CUT.read_text(), "run 'make size' and commit design/first_cut.toml"
 
 
 @pytest.mark.ngspice

@@ -1,0 +1,785 @@
+"""The refinement, the second step of the sizing (architecture, section "Sizing"; design review, R3): scipy.optimize
+over ngspice runs of the schematic benches at every corner, until every row holds with the design margins, at the
+least energy per cycle at tt."""
+
+import concurrent.futures
+import dataclasses
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import numpy
+import scipy.optimize
+
+from . import ROOT, bootstrap, design, kit, measure, ngspice, operating, sizing, spice, stress
+
+CELL = design.SHIFTER
+BUDGET = 60                 # candidate points, at most
+GRID = 0.01                 # um, the grid of every drawn size
+REPORT = ROOT / "design" / "refinement_report.txt"
+CONFIG = ROOT / "signoff" / "hipnel.toml"
+TRANSIENT = ROOT / "benches" / "transient.sp"
+
+# DESIGN MARGINS (architecture, section "Sizing") AND THE POINTS OF THE LOOP
+DELAY_NS = 5.0
+ENERGY_PJ = 6.0
+STATIC_NA = 20.0
+PEAK_5V0_V = 5.2
+LOW_VDD = 1.3               # the 1.3 V point of low_vdd_switching, at its corner
+STRETCH_VDD = 1.0           # the stretch row vdd_1v0_switching
+# COBYQA's trust region on the unit cube of the variables: its first radius, and the radius at which it stops, about
+# one grid step of the narrowest variable.
+FIRST_RADIUS = 0.25
+LAST_RADIUS = 0.005
+NO_EDGE_NS = 50.0           # the transient bench's half-period: the delay of an OUT edge that never comes
+SAMPLES = 40                # low_vdd_switching's mismatch samples, seeds 1 to 40
+LOW_VDD_ROW = "low_vdd_switching"
+# The extracted switch holds BOOT's low level about 0.09 V above its schematic (-1.344 V against -1.252 V at ss_cold,
+# signoff run of the first cut), so the loop holds the schematic's level that far and a little more below Cboost's
+# target of -1.25 V.
+BOOT_WIRING_V = 0.10
+# The stress bench starts each edge from BOOT and N1 at leaked levels as well, which forward-biases the junctions
+# further than the loop's transient does: 0.271 V against 0.229 V at ss_cold for the first cut, and 0.322 V against
+# 0.300 V at ff_hot for the first search without this margin. The loop holds its forward bias this far inside the
+# row's limit.
+FORWARD_MARGIN_V = 0.05
+
+
+class RefineError(Exception):
+    pass
+
+
+class BudgetSpent(Exception):
+    pass
+
+
+# VARIABLES
+@dataclasses.dataclass(frozen=True)
+class Variable:
+    """One variable of the search and the sizes that follow from it. A 'ratio' multiplies the width of the
+    reference device of the same cell, a 'scale' multiplies the first cut's width, a 'side' is a capacitor's side
+    and a 'strength' divides the first cut's length."""
+    name: str
+    about: str
+    low: float
+    high: float
+    cell: str
+    devices: tuple
+    kind: str
+    reference: str = ""
+
+    def first_cut(self, name):
+        table = sizing.STAGE if self.cell == CELL else sizing.SWITCH
+        if name not in table:
+            raise RefineError(f"{self.name}: the first cut has no {self.cell}.{name}")
+        return table[name]
+
+    def start(self, cells):
+        """The variable's value at the sizes given ({cell: {name: Device}}), from its first device."""
+        found = cells.get(self.cell, {})
+        missing = [name for name in (*self.devices, *([self.reference] if self.reference else [])) if name not in found]
+        if missing:
+            raise RefineError(f"{self.name}: the device table has no {', '.join(f'{self.cell}.{m}' for m in missing)}")
+        device = found[self.devices[0]]
+        if self.kind == "ratio":
+            return device.w / found[self.reference].w
+        if self.kind == "scale":
+            return device.w / self.first_cut(device.name)[1]
+        if self.kind == "side":
+            return device.w
+        if self.kind == "strength":
+            return self.first_cut(device.name)[2] / device.l
+        raise RefineError(f"{self.name}: unknown kind {self.kind!r}")
+
+    def check(self, value):
+        if not (math.isfinite(value) and self.low - 1e-9 <= value <= self.high + 1e-9):
+            raise RefineError(f"{self.name} = {value:.6g} lies outside its bounds, {self.low:g} to {self.high:g}")
+
+    def apply(self, value, cells):
+        """The devices of its cell that this variable sizes, at the value, on the grid."""
+        self.check(value)
+        found = cells[self.cell]
+        moved = {}
+        for name in self.devices:
+            device = found[name]
+            if self.kind == "ratio":
+                moved[name] = dataclasses.replace(device, w=snap(value * found[self.reference].w))
+            elif self.kind == "scale":
+                moved[name] = dataclasses.replace(device, w=snap(value * self.first_cut(name)[1]))
+            elif self.kind == "side":
+                moved[name] = dataclasses.replace(device, w=snap(value), l=snap(value))
+            else:
+                moved[name] = dataclasses.replace(device, l=snap(self.first_cut(name)[2] / value))
+        return moved
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 2)
+
+
+# The bounds keep every device within what the layout draws: widths from the kit's least (0.42 um) to 8 um, Cboost
+# from 6 to 12 um a side, the chain's lengths from 0.38 to 1.33 um.
+VARIABLES = (
+    Variable("pullup_ratio", "stage pull-up width over the stage pull-down width", 4.0, 16.0, CELL, ("pullup",),
+             "ratio", "pulldown"),
+    Variable("cascode_ratio", "MN3 and MN4 width over the stage pull-down width", 1.0, 8.0, CELL, ("cascode",),
+             "ratio", "pulldown"),
+    Variable("keeper_ratio", "keeper width over the stage pull-down width", 0.84, 4.0, CELL, ("keeper",),
+             "ratio", "pulldown"),
+    # MN6 is left at its first cut: it holds OUT at VSS in standby, and the standby rows and the pump's hold
+    # requirement, not the energy, set its width.
+    Variable("driver_scale", "MN5 and MP3 widths over their first cut", 0.5, 3.0, CELL, ("mn5", "mp3"), "scale"),
+    Variable("load_scale", "stage node load width over its first cut", 0.25, 2.0, CELL, ("load",), "scale"),
+    Variable("cboost_side", "Cboost's side (um)", 6.0, 12.0, bootstrap.CELL, ("cboost",), "side"),
+    Variable("chain_strength", "the delay chain's second inverter, first-cut length over length", 0.75, 2.0,
+             bootstrap.CELL, ("inv2p", "inv2n"), "strength"),
+)
+
+
+def cells_of(table):
+    return {cell: design.devices(cell, table) for cell in spice.CELLS}
+
+
+def sized(values, cells, variables=VARIABLES):
+    """The cells with every variable's devices at its value ({name: value})."""
+    moved = {cell: dict(found) for cell, found in cells.items()}
+    for variable in variables:
+        moved[variable.cell].update(variable.apply(values[variable.name], cells))
+    return moved
+
+
+def starts(cells, variables=VARIABLES):
+    values = {variable.name: variable.start(cells) for variable in variables}
+    for variable in variables:
+        variable.check(values[variable.name])
+    return values
+
+
+# BOUNDS OF THE LOOP
+@dataclasses.dataclass(frozen=True)
+class Bound:
+    figure: str
+    sense: str              # "max" or "min"
+    limit: float
+    source: str
+    corners: tuple = ()     # none: every corner
+    flag: bool = False      # a 0/1 figure, whose margin is 0 wherever it holds
+
+    def margin(self, value):
+        """The distance inside the bound, over the bound's size: negative outside it."""
+        scale = abs(self.limit) or 1.0
+        return (self.limit - value) / scale if self.sense == "max" else (value - self.limit) / scale
+
+    def applies(self, corner):
+        return not self.corners or corner in self.corners
+
+
+def rows(limits=kit.LIMITS):
+    """The rows of the specification, as {name: row}."""
+    try:
+        table = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RefineError(f"{limits}: {error}") from None
+    return {row["name"]: row for row in table.get("spec", [])}
+
+
+def limit(found, name):
+    row = found.get(name)
+    if row is None or ("max" not in row and "min" not in row):
+        raise RefineError(f"the specification has no bounded row {name}")
+    return row.get("max", row.get("min"))
+
+
+def bounds(limits=kit.LIMITS):
+    """The bounds of the loop: the design targets, the rows that the transient bench also gives at their limits, the
+    Cboost target, and the 1.3 V point."""
+    found = rows(limits)
+    low_corners = tuple(found.get(LOW_VDD_ROW, {}).get("corners", ()))
+    if not low_corners:
+        raise RefineError(f"the specification names no corner for {LOW_VDD_ROW}")
+    return (
+        Bound("delay_to_vnn_ns", "max", DELAY_NS, "design target"),
+        Bound("delay_to_gnd_ns", "max", DELAY_NS, "design target"),
+        Bound("energy_pj", "max", ENERGY_PJ, "design target"),
+        Bound("ivnn_out_vnn_na", "max", STATIC_NA, "design target"),
+        Bound("ivnn_out_gnd_na", "max", STATIC_NA, "design target"),
+        Bound("peak_5v0_v", "max", PEAK_5V0_V, "design target"),
+        Bound("peak_1v8_v", "max", limit(found, "stress_1v8"), "row stress_1v8"),
+        Bound("forward_bias_v", "max", limit(found, "junction_forward") - FORWARD_MARGIN_V,
+              "row junction_forward less the leaked levels' part"),
+        Bound("boot_low_v", "max", bootstrap.TARGET_V1 - BOOT_WIRING_V, "Cboost's target less the wiring's shift"),
+        Bound("switched", "min", 1, "rows out_vnn_level and out_gnd_level", flag=True),
+        Bound("low_vdd_switched", "min", 1, f"row {LOW_VDD_ROW}", low_corners, flag=True),
+        Bound("low_vdd_delay_ns", "max", measure.SWITCH_TIME * 1e9, f"row {LOW_VDD_ROW}", low_corners),
+    )
+
+
+# THE RUNS OF ONE CORNER
+PULSE = re.compile(r"^(vinput\s+in\s+0\s+)pulse\(0 \{vdd\} (\S+) (\S+) (\S+) (\S+) (\S+)\)\s*$", re.M | re.I)
+TRAN = re.compile(r"^\.tran\s+(.+?)\s*$", re.M | re.I)
+PORTS = ["in", "out", "vdd", "vnn", "vss"]
+
+
+def transient_circuit(path=TRANSIENT):
+    """The transient bench's circuit with IN's delay, width and period as parameters, their values in the bench,
+    and the bench's .tran arguments."""
+    text = Path(path).read_text()
+    title, body = text.split("\n", 1)
+    circuit = body.split(".control", 1)[0]
+    pulse, tran = PULSE.search(circuit), TRAN.search(circuit)
+    if not pulse or not tran:
+        raise RefineError(f"{path}: no 'vinput in 0 pulse(0 {{vdd}} ...)' and .tran line to move")
+    delay, rise, fall, width, period = pulse.groups()[1:]
+    circuit = PULSE.sub(rf"\g<1>pulse(0 {{vdd}} {{in_delay}} {rise} {fall} {{in_width}} {{in_period}})", circuit)
+    circuit = TRAN.sub("", circuit)
+    timing = {"in_delay": delay, "in_width": width, "in_period": period}
+    return title, circuit, timing, tran.group(1), spice_seconds(rise)
+
+
+# The bootstrap bench's switch and load, beside the shifter in the same circuit, under names of their own.
+BOOTSTRAP_LINES = ("vinput", "xdut", "xpullup", "rstage")
+BOOTSTRAP_NAMES = {"vinput": "vboot_in", "in": "boot_in", "xdut": "xswitch", "boot": "boot_out", "xpullup": "xboot_load",
+                   "stage": "boot_stage", "rstage": "rboot_stage", "vdd": "boot_vdd"}
+BOOTSTRAP_WINDOW = (5e-9, 30e-9)    # the bench's search for BOOT's minimum
+
+
+def bootstrap_copy(text):
+    """The bootstrap bench's input, switch, load and stand-in resistor, renamed."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in BOOTSTRAP_LINES:
+            found[words[0].lower()] = " ".join(BOOTSTRAP_NAMES.get(word.lower(), word) for word in words)
+    missing = [name for name in BOOTSTRAP_LINES if name not in found]
+    if missing:
+        raise RefineError(f"the bootstrap bench has no {', '.join(missing)} line")
+    # A supply of its own, so that the shifter's energy is the shifter's alone.
+    return "\n".join(["vboot_supply boot_vdd 0 {vdd}"] + [found[name] for name in BOOTSTRAP_LINES]) + "\n"
+
+
+def spice_seconds(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)([fpnum]?)", text.lower())
+    if not match:
+        raise RefineError(f"{text!r} is not a time")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+class Worker:
+    """One ngspice at one corner, in its own folder, holding one copy of the shifter on the transient bench's
+    circuit with every size and IN's timing as a parameter. Each candidate moves the sizes with alterparam and reset
+    and runs the transient bench, the settling run of the static bench and, where asked, the low supply point."""
+
+    def __init__(self, corner, folder, cells, table=design.TABLE):
+        self.corner = corner
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        netlist, self.values = spice.parametric(cells, table)
+        load = spice.instance_lines({"pullup": design.Device("pullup", cells[CELL]["pullup"].model,
+                                                             "{" + spice.parameter(CELL, "pullup", "w") + "}",
+                                                             "{" + spice.parameter(CELL, "pullup", "l") + "}")})["fet"]
+        copy = bootstrap_copy(spice.render("bootstrap.sp.j2", bootstrap.CELL, table, devices=cells[bootstrap.CELL],
+                                           load_line=load("pullup", "stage", "boot", "vdd", "vdd")))
+        title, circuit, self.timing, self.arguments, edge = transient_circuit()
+        self.settling = {"in_delay": "100n", "in_width": f"{operating.HIGH_UNTIL - 100e-9 - edge:.6g}",
+                         "in_period": "10u"}
+        (self.folder / "header.spice").write_text(ngspice.header(corner))
+        (self.folder / "cells.spice").write_text(netlist)
+        parameters = " ".join(f"{name}={value}" for name, value in self.timing.items())
+        sizes = "\n".join(f".param {name}={value:.6g}" for name, value in self.values.items())
+        (self.folder / "refine.sp").write_text(
+            f"{title} (refinement at {corner.name}; IN's timing and every size are parameters)\n"
+            f".include header.spice\n.param {parameters}\n{sizes}\n.include cells.spice\n{circuit}"
+            f"* THE BOOTSTRAP BENCH'S SWITCH AND LOAD\n{copy}.end\n")
+        self.devices = stress.flatten(netlist, CELL, "xdut", PORTS)
+        self.runs = 0
+        self.session = ngspice.Session(self.folder)
+        self.session.send(["source refine.sp"])
+        self.loads = 1
+
+    def move(self, cells, table=design.TABLE):
+        _, values = spice.parametric(cells, table)
+        changed = [f"alterparam {name}={value:.6g}" for name, value in values.items() if self.values.get(name) != value]
+        self.values = values
+        return changed
+
+    def run(self, name, vdd, timing, arguments, commands=()):
+        """One transient of the deck at a supply and IN's timing, after the commands that move the sizes."""
+        self.runs += 1
+        steps = [*commands, f"alterparam vdd={vdd:g}", *(f"alterparam {key}={value}" for key, value in timing.items()),
+                 "reset", f"tran {arguments}", f"write {name}.raw", "destroy all"]
+        self.session.send(steps)
+        return self.folder / f"{name}.raw"
+
+    def transient(self, name, vdd, commands=()):
+        raw = self.run(name, vdd, self.timing, self.arguments, commands)
+        return transient_figures(raw, self.devices)
+
+    def evaluate(self, cells, low_vdd=False, table=design.TABLE):
+        """Every figure of the loop at this corner for one candidate."""
+        figures = self.transient("transient", self.corner.vdd, self.move(cells, table))
+        settle = self.run("settle", self.corner.vdd, self.settling, f"1n {operating.LOW_UNTIL:g} 0 5n")
+        figures.update(static_figures(settle))
+        if low_vdd:
+            at = self.transient("low_vdd", LOW_VDD)
+            figures["low_vdd_switched"] = at["switched"]
+            figures["low_vdd_delay_ns"] = max(at["delay_to_vnn_ns"], at["delay_to_gnd_ns"])
+        return figures
+
+    def supply(self, vdd, cells, table=design.TABLE):
+        """The transient bench's figures at another supply, with the delay chain's part of each delay."""
+        return self.transient(f"vdd_{vdd:g}", vdd, self.move(cells, table))
+
+    def close(self):
+        self.session.close()
+
+
+# FIGURES FROM THE RUNS
+def edge_delay(time, trigger, target, number):
+    try:
+        return measure.delay(time, trigger, target, number) * 1e9
+    except measure.MeasureError:
+        if measure.crossings(time, *trigger).size < number:
+            raise
+        return NO_EDGE_NS
+
+
+def transient_figures(raw, devices):
+    """Delays (the worse of two cycles, the half-period where OUT never follows), energy, switching, BOOT's lowest
+    level, the stress peaks and the delay chain's delays of one transient bench run."""
+    traces = measure.read(raw, lambda name: name.startswith("v(") or name in ("i(vsupply)", "i(vneg)"))
+    for name in measure.TRACES:
+        if name not in traces:
+            raise measure.MeasureError(f"{raw}: no trace {name}")
+    time = traces["time"]
+    half_vdd, half_vnn = measure.rail(traces, "v(vdd)") / 2, measure.rail(traces, "v(vnn)") / 2
+    delays = {name: edge_delay(time, (traces["v(in)"], half_vdd, edge),
+                               (traces["v(out)"], half_vnn, measure.opposite(edge)), number)
+              for name, (edge, number) in measure.DELAYS.items()}
+    # N2 of the switch that boosts for each edge falls through VDD/2: switch 1 after IN rises, switch 2 after it
+    # falls (through the complement of IN).
+    chain = {name: edge_delay(time, (traces["v(in)"], half_vdd, edge),
+                              (traces[f"v(xdut.xboot{1 if edge == 'rise' else 2}.n2)"], half_vdd, "fall"), number)
+             for name, (edge, number) in measure.DELAYS.items()}
+    voltages = {name[2:-1]: wave for name, wave in traces.items() if name.startswith("v(")}
+    peaks = stress.peaks(devices, time, voltages)
+    bias = stress.forward_bias(devices, time, voltages)
+    worse = {edge: max(("first", "second"), key=lambda cycle: delays[f"{edge}_{cycle}"]) for edge in ("vnn", "gnd")}
+    return {
+        "delay_to_vnn_ns": delays[f"vnn_{worse['vnn']}"],
+        "delay_to_gnd_ns": delays[f"gnd_{worse['gnd']}"],
+        "chain_to_vnn_ns": chain[f"vnn_{worse['vnn']}"],
+        "chain_to_gnd_ns": chain[f"gnd_{worse['gnd']}"],
+        "energy_pj": measure.cycle_energy(traces) * 1e12,
+        "switched": float(measure.switched(traces)),
+        "boot_low_v": float(measure.window(time, traces["v(boot_out)"], *BOOTSTRAP_WINDOW)[1].min()),
+        "peak_1v8_v": peaks["1v8"].value,
+        "peak_5v0_v": peaks["5v0"].value,
+        "forward_bias_v": bias.value,
+    }
+
+
+def static_figures(raw):
+    """The current from VNN at the end of each held state of the settling run (nA): IN high, then IN low."""
+    traces = measure.read(raw, ["i(vneg)"])
+    if traces["time"][-1] < operating.LOW_UNTIL * (1 - 1e-6):
+        raise measure.MeasureError(f"{raw}: the run ends at {traces['time'][-1]:.3g} s, before {operating.LOW_UNTIL:g} s")
+    current = numpy.interp([operating.HIGH_UNTIL, operating.LOW_UNTIL], traces["time"], traces["i(vneg)"])
+    return {"ivnn_out_vnn_na": abs(float(current[0])) * 1e9, "ivnn_out_gnd_na": abs(float(current[1])) * 1e9}
+
+
+# CANDIDATES AND THE SEARCH
+@dataclasses.dataclass
+class Candidate:
+    number: int
+    values: dict            # variable: value
+    cells: dict             # cell: {name: Device}
+    figures: dict           # corner: {figure: value}
+    margins: dict           # (corner, figure): margin
+    objective: float        # energy at the objective's corner (pJ)
+    flags: tuple = ()       # the figures of margins that are 0 wherever they hold
+
+    @property
+    def feasible(self):
+        return all(margin >= 0 for margin in self.margins.values())
+
+    @property
+    def worst(self):
+        """The least margin, ((corner, figure), margin); of a figure that is not a flag where one exists."""
+        graded = {key: margin for key, margin in self.margins.items() if key[1] not in self.flags or margin < 0}
+        return min((graded or self.margins).items(), key=lambda item: item[1])
+
+
+def judge(number, values, cells, figures, bounds_, objective_corner):
+    """A candidate from its figures at each corner: a missing or non-finite figure is an error."""
+    margins = {}
+    for corner, found in figures.items():
+        for bound in bounds_:
+            if not bound.applies(corner):
+                continue
+            value = found.get(bound.figure)
+            if value is None or not math.isfinite(value):
+                raise RefineError(f"candidate {number}: the runs at {corner} gave no {bound.figure}")
+            margins[(corner, bound.figure)] = bound.margin(value)
+    if objective_corner not in figures or not math.isfinite(figures[objective_corner].get("energy_pj", math.nan)):
+        raise RefineError(f"candidate {number}: the runs at {objective_corner} gave no energy_pj")
+    flags = tuple(bound.figure for bound in bounds_ if bound.flag)
+    return Candidate(number, values, cells, figures, margins, figures[objective_corner]["energy_pj"], flags)
+
+
+def best(candidates):
+    """The feasible candidate of least objective, the earlier of two equal ones; None if none is feasible."""
+    feasible = [candidate for candidate in candidates if candidate.feasible]
+    return min(feasible, key=lambda candidate: (candidate.objective, candidate.number)) if feasible else None
+
+
+def record(candidate):
+    """One line of the candidates' record: the variables, then every figure at each corner."""
+    values = " ".join(f"{name}={value:.4f}" for name, value in candidate.values.items())
+    figures = " ".join(f"{corner}:{name}={value:.5g}" for corner, found in candidate.figures.items()
+                       for name, value in found.items())
+    return f"{candidate.number} {'holds' if candidate.feasible else 'misses'} {values} {figures}"
+
+
+def search(evaluate, cells, budget, corners, bounds_, objective_corner="tt", variables=VARIABLES, log=None):
+    """COBYQA over the variables, each mapped onto [0, 1] between its bounds, from the given sizes. evaluate(cells)
+    returns {corner: {figure: value}}. Each distinct set of sizes on the grid is one candidate point, and the search
+    stops once the budget of points is spent or COBYQA ends. Returns (every candidate, the best)."""
+    if not 1 <= budget <= BUDGET:
+        raise RefineError(f"a budget of {budget} candidate points is outside 1 to {BUDGET}")
+    start = starts(cells, variables)
+    spans = [(variable.low, variable.high - variable.low) for variable in variables]
+    candidates, seen = [], {}
+
+    def values_of(unit):
+        values = {}
+        for variable, (low, span), part in zip(variables, spans, unit):
+            value = low + float(part) * span
+            variable.check(value)
+            values[variable.name] = value
+        return values
+
+    def point(unit):
+        values = values_of(unit)
+        moved = sized(values, cells, variables)
+        key = tuple((cell, name, device.w, device.l) for cell in sorted(moved) for name, device in moved[cell].items())
+        if key not in seen:
+            if len(candidates) >= budget:
+                raise BudgetSpent
+            figures = evaluate(moved)
+            missing = [corner for corner in corners if corner not in figures]
+            if missing:
+                raise RefineError(f"candidate {len(candidates) + 1}: no runs at {', '.join(missing)}")
+            candidate = judge(len(candidates) + 1, values, moved, figures, bounds_, objective_corner)
+            candidates.append(candidate)
+            seen[key] = candidate
+            if log:
+                log(record(candidate), detail=True)
+                corner, figure = candidate.worst[0]
+                log(f"candidate {candidate.number:2d}: energy {candidate.objective:.4f} pJ at {objective_corner}, "
+                    f"{'holds every bound' if candidate.feasible else 'misses'}; least margin "
+                    f"{candidate.worst[1]:+.3f} ({figure} at {corner})", detail=False)
+        return seen[key]
+
+    origin = numpy.array([(start[variable.name] - low) / span for variable, (low, span) in zip(variables, spans)])
+    origin = numpy.clip(origin, 0.0, 1.0)
+    try:
+        point(origin)
+        scipy.optimize.minimize(
+            lambda unit: point(unit).objective, origin, method="COBYQA",
+            bounds=scipy.optimize.Bounds(numpy.zeros(len(variables)), numpy.ones(len(variables))),
+            constraints=[scipy.optimize.NonlinearConstraint(
+                lambda unit: numpy.array(list(point(unit).margins.values())), 0.0, numpy.inf)],
+            options={"maxfev": 20 * BUDGET, "initial_tr_radius": FIRST_RADIUS, "final_tr_radius": LAST_RADIUS,
+                     "disp": False})
+    except BudgetSpent:
+        pass
+    chosen = best(candidates)
+    if chosen is None:
+        nearest = max(candidates, key=lambda candidate: candidate.worst[1])
+        (corner, figure), margin = nearest.worst
+        raise RefineError(f"the budget of {budget} candidate points ran out without a point that holds every bound; "
+                          f"the nearest, candidate {nearest.number}, misses {figure} at {corner} by {-margin:.3g} of "
+                          f"its bound")
+    return candidates, chosen
+
+
+# THE ROWS AT THE END
+END_ROWS = {
+    "levels": ("out_vnn_level", "out_gnd_level"),
+    "standby": ("standby_in_low", "standby_in_high", "restart_in_low", "restart_in_high"),
+    "static": ("static_out_vnn", "static_out_gnd"),
+    "stress": ("stress_1v8", "stress_5v0", "junction_forward"),
+    "bootstrap": ("boot_prediction", "boot_low"),
+    "transient": ("delay_to_vnn", "delay_to_gnd", "delay_agreement", "energy_cycle"),
+}
+
+
+def benches(config=CONFIG):
+    try:
+        table = tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RefineError(f"{config}: {error}") from None
+    return {bench["name"]: bench for bench in table.get("bench", [])}
+
+
+def environment(corner, folder, vdd, seed=0):
+    """What signoff hands a bench's scripts, and the device table of the netlist (HIPNEL_TABLE)."""
+    variables = {"HIPNEL_TABLE": str(folder / "table.toml"), "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
+                 "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_CORNER": corner.name,
+                 "SIGNOFF_PROCESS": corner.process, "SIGNOFF_VDD": f"{vdd:g}", "SIGNOFF_TEMP": f"{corner.temp:g}",
+                 "SIGNOFF_CAP": corner.cap, "SIGNOFF_SEED": str(seed)}
+    variables.update({f"SIGNOFF_{name.upper()}": f"{value:g}" for name, value in corner.params.items()})
+    return dict(os.environ, **variables)
+
+
+def script(command, corner, folder, vdd, seed=0):
+    """A bench's post script or command, run as the project's Python from the project's root."""
+    words = command.split()
+    if len(words) != 2 or not Path(words[0]).name.startswith("python"):
+        raise RefineError(f"{command!r} is not 'PYTHON SCRIPT'")
+    done = subprocess.run([sys.executable, str(ROOT / words[1])], cwd=ROOT, capture_output=True, text=True,
+                          env=environment(corner, folder, vdd, seed))
+    (folder / f"{Path(words[1]).stem}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RefineError(f"{folder}: {words[1]} exited with {done.returncode}: {done.stderr.strip()[-300:]}")
+    return ngspice.figures(done.stdout)
+
+
+def run_bench(bench, corner, folder, table_text, vdd=None, seed=None):
+    """One bench of the configuration at one corner, in its own folder, on the netlist and the generated decks
+    written from the given device table: its deck with the kit's header and the netlist, then its post script, or
+    its command. Returns every figure printed."""
+    vdd = corner.vdd if vdd is None else vdd
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    table = folder / "table.toml"
+    table.write_text(table_text)
+    views = spice.views(table)
+    (folder / "header.spice").write_text(ngspice.header(corner, vdd=vdd, seed=seed))
+    (folder / "cells.spice").write_text("".join(views[f"cells/{cell}.spice"] for cell in spice.CELLS))
+    if "command" in bench:
+        return script(bench["command"], corner, folder, vdd, seed or 0)
+    text = views.get(bench["deck"]) or (ROOT / bench["deck"]).read_text()
+    title, body = text.split("\n", 1)
+    body = re.sub(r"^\.param vdd=.*$", "", body, flags=re.M)
+    deck = f"{title}\n.include {folder / 'header.spice'}\n.include {folder / 'cells.spice'}\n{body}"
+    figures = ngspice.run(deck, folder, "run")
+    if "post" in bench:
+        figures.update(script(bench["post"], corner, folder, vdd, seed or 0))
+    return figures
+
+
+def row_figure(row):
+    bench, name = row["figure"].split(".", 1)
+    return bench, name
+
+
+def end_rows(table_text, corner, folder, config=CONFIG, limits=kit.LIMITS):
+    """Every row of END_ROWS at one corner: {row: (value, limit, sense, held)}."""
+    found, configured, judged = rows(limits), benches(config), {}
+    for bench_name, names in END_ROWS.items():
+        if bench_name not in configured:
+            raise RefineError(f"{config}: no bench {bench_name}")
+        figures = run_bench(configured[bench_name], corner, Path(folder) / bench_name, table_text)
+        for name in names:
+            row = found.get(name)
+            if row is None:
+                raise RefineError(f"the specification has no row {name}")
+            figure = row_figure(row)[1]
+            if figure not in figures or not math.isfinite(figures[figure]):
+                raise RefineError(f"{corner.name}: the {bench_name} bench printed no {figure} for the row {name}")
+            value, sense = figures[figure], "max" if "max" in row else "min"
+            bound = row[sense]
+            judged[name] = (value, bound, sense, value <= bound if sense == "max" else value >= bound)
+    return judged
+
+
+def samples(table_text, corner, folder, workers, config=CONFIG, limits=kit.LIMITS):
+    """low_vdd_switching over its mismatch samples (seeds 1 to SAMPLES) at 1.3 V: {seed: figures}."""
+    bench = benches(config)["transient"]
+    row = rows(limits)[LOW_VDD_ROW]
+    vdd, count = float(row["at"]["vdd"]), int(row["samples"])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = {seed: pool.submit(run_bench, bench, corner, Path(folder) / f"sample_{seed}", table_text, vdd, seed)
+                for seed in range(1, count + 1)}
+        return {seed: run.result() for seed, run in runs.items()}
+
+
+# THE REFINEMENT
+@dataclasses.dataclass
+class Outcome:
+    candidates: list
+    chosen: Candidate
+    start: Candidate
+    rows: dict              # corner: {row: (value, limit, sense, held)}
+    samples: dict           # seed: figures
+    supplies: dict          # corner: {vdd: figures}
+    runs: int
+    loads: int
+    seconds: float
+    budget: int
+
+
+def corners_named(names, limits=kit.LIMITS):
+    return [kit.corner(name, limits) for name in names] if names else kit.corners(limits)
+
+
+def refine(start_table=design.FIRST_CUT, output=design.TABLE, report=REPORT, budget=BUDGET, corner_names=None,
+           folder=ROOT / "build" / "refine", finish=True, log=print, workers=None):
+    """The search from the start table's sizes, then, with finish, the rows at the end at each corner and the mismatch
+    samples; writes the device table and the report only when every row holds. Returns the Outcome."""
+    began = time.monotonic()
+    corners = corners_named(corner_names)
+    names = [corner.name for corner in corners]
+    found_bounds = bounds()
+    cells = cells_of(start_table)
+    starts(cells)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    kept = open(folder / "candidates.txt", "w")
+
+    def note(text, detail):
+        if detail:
+            kept.write(text + "\n")
+            kept.flush()
+        elif log:
+            log(text)
+
+    low_corners = next(bound.corners for bound in found_bounds if bound.figure == "low_vdd_switched")
+    loop = []
+    try:
+        loop += [Worker(corner, folder / corner.name, cells, start_table) for corner in corners]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(loop)) as pool:
+            def evaluate(moved):
+                runs = {worker.corner.name: pool.submit(worker.evaluate, moved, worker.corner.name in low_corners,
+                                                        start_table) for worker in loop}
+                figures = {}
+                for name, run in runs.items():
+                    try:
+                        figures[name] = run.result()
+                    except (ngspice.SimulationError, measure.MeasureError, stress.StressError) as error:
+                        raise RefineError(f"{name}: {error}") from None
+                return figures
+
+            objective = "tt" if "tt" in names else names[0]
+            candidates, chosen = search(evaluate, cells, budget, names, found_bounds, objective, log=note)
+            supplies = {}
+            if finish:
+                for vdd in (LOW_VDD, STRETCH_VDD):
+                    runs = {worker.corner.name: pool.submit(worker.supply, vdd, chosen.cells, start_table)
+                            for worker in loop}
+                    for name, run in runs.items():
+                        supplies.setdefault(name, {})[vdd] = run.result()
+    finally:
+        for worker in loop:
+            worker.close()
+        kept.close()
+    outcome = Outcome(candidates, chosen, candidates[0], {}, {}, supplies, sum(w.runs for w in loop),
+                      sum(w.loads for w in loop), 0.0, budget)
+    if not finish:
+        outcome.seconds = time.monotonic() - began
+        return outcome
+    text = design.table_text(
+        f"Generated by `hipnel refine` (hipnel/refine.py) from {spice.shown(start_table)}. Edit those, not this file.",
+        chosen.cells, design.islands(start_table))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        judged = {corner.name: pool.submit(end_rows, text, corner, folder / corner.name / "end")
+                  for corner in corners}
+        outcome.rows = {name: run.result() for name, run in judged.items()}
+    missed = [f"{row} at {corner} ({value:.4g} against {sense} {bound:g})" for corner, found in outcome.rows.items()
+              for row, (value, bound, sense, held) in found.items() if not held]
+    if missed:
+        raise RefineError(f"the chosen sizes (candidate {chosen.number}) miss " + "; ".join(missed))
+    low_corner = kit.corner(low_corners[0])
+    outcome.samples = samples(text, low_corner, folder / low_corner.name / "samples",
+                              workers or os.cpu_count() or 1)
+    failed = [seed for seed, figures in outcome.samples.items() if figures.get("switched") != 1]
+    if failed:
+        raise RefineError(f"the chosen sizes miss {LOW_VDD_ROW} in the samples of seeds {failed}")
+    outcome.runs += sum(len(END_ROWS) for _ in corners) + len(outcome.samples)
+    outcome.seconds = time.monotonic() - began
+    spice.write(output, text)
+    spice.write(report, report_text(outcome, start_table, found_bounds))
+    return outcome
+
+
+# THE REPORT
+def report_text(outcome, start_table, found_bounds):
+    chosen, start = outcome.chosen, outcome.start
+    corners = list(chosen.figures)
+    bound_cv2 = load_bound()
+    lines = [f"Refinement of the shifter's sizes, written by `hipnel refine` (hipnel/refine.py) from "
+             f"{spice.shown(start_table)}.", "",
+             f"COBYQA (scipy.optimize) over {len(VARIABLES)} variables, each on [0, 1] between its bounds; budget "
+             f"{outcome.budget} candidate points.",
+             f"Candidate points run: {len(outcome.candidates)}; the chosen one is candidate {chosen.number}.",
+             f"ngspice: one process per corner ({outcome.loads} loads of the deck), {outcome.runs} runs in all "
+             f"(transients in the loop, the supplies at the end, the end benches and the samples).",
+             f"Wall time on this machine: {outcome.seconds:.0f} s.", "",
+             "VARIABLES", f"{'name':<16} {'low':>6} {'high':>6} {'start':>8} {'end':>8}  about"]
+    for variable in VARIABLES:
+        lines.append(f"{variable.name:<16} {variable.low:>6g} {variable.high:>6g} {start.values[variable.name]:>8.4f} "
+                     f"{chosen.values[variable.name]:>8.4f}  {variable.about}")
+    lines += ["", "FIGURES OF THE LOOP, START -> END", f"{'figure':<18} {'bound':<18}" +
+              "".join(f" {name:>19}" for name in corners)]
+    for bound in found_bounds:
+        cells = []
+        for name in corners:
+            if bound.applies(name):
+                cells.append(f"{start.figures[name][bound.figure]:>8.4g} -> {chosen.figures[name][bound.figure]:<8.4g}")
+            else:
+                cells.append(f"{'':>19}")
+        sign = "<=" if bound.sense == "max" else ">="
+        lines.append(f"{bound.figure:<18} {sign + ' ' + format(bound.limit, 'g'):<18}" + " ".join([""] + cells))
+    lines += ["", f"Energy per cycle against C V^2 of the load ({load_bound_text()}):"]
+    for name in corners:
+        lines.append(f"  {name:<8} start {start.figures[name]['energy_pj']:.3f} pJ "
+                     f"({start.figures[name]['energy_pj'] / bound_cv2:.2f} x), end {chosen.figures[name]['energy_pj']:.3f} pJ "
+                     f"({chosen.figures[name]['energy_pj'] / bound_cv2:.2f} x)")
+    lines += ["", "ROWS AT THE END, ON THE SCHEMATIC WITH THE CHOSEN SIZES", f"{'row':<18} {'limit':<12}" +
+              "".join(f" {name:>10}" for name in corners)]
+    for row in [row for names in END_ROWS.values() for row in names]:
+        value, bound, sense, _ = outcome.rows[corners[0]][row]
+        lines.append(f"{row:<18} {('<= ' if sense == 'max' else '>= ') + format(bound, 'g'):<12}" +
+                     "".join(f" {outcome.rows[name][row][0]:>10.4g}" for name in corners))
+    delays = [max(figures.get("delay_to_vnn_ns", 0), figures.get("delay_to_gnd_ns", 0))
+              for figures in outcome.samples.values()]
+    switched = sum(1 for figures in outcome.samples.values() if figures.get("switched") == 1)
+    lines += ["", f"{LOW_VDD_ROW}: {switched} of {len(outcome.samples)} mismatch samples switch at {LOW_VDD:g} V, "
+                  f"slowest edge from {min(delays):.2f} to {max(delays):.2f} ns (seeds 1 to {len(outcome.samples)})."]
+    lines += ["", "SUPPLIES, THE CHOSEN SIZES: the delay chain's part is IN to the boosting switch's N2 at VDD/2",
+              f"{'corner':<8} {'VDD':>5} {'switched':>9} {'to VNN (ns)':>12} {'chain':>7} {'share':>6} "
+              f"{'to Gnd (ns)':>12} {'chain':>7} {'share':>6}"]
+    for name in corners:
+        for vdd in (LOW_VDD, STRETCH_VDD):
+            figures = outcome.supplies[name][vdd]
+            lines.append(f"{name:<8} {vdd:>5g} {int(figures['switched']):>9d} " + " ".join(
+                share(figures[f"delay_to_{edge}_ns"], figures[f"chain_to_{edge}_ns"]) for edge in ("vnn", "gnd")))
+    lines += ["", f"A delay of {NO_EDGE_NS:g} ns is an OUT edge that never came within the half-period."]
+    return "\n".join(lines) + "\n"
+
+
+def share(total, chain):
+    if chain >= NO_EDGE_NS:
+        return f"{'none':>12} {'none':>7} {'':>6}"
+    if total >= NO_EDGE_NS:
+        return f"{'none':>12} {chain:>7.2f} {'':>6}"
+    return f"{total:>12.2f} {chain:>7.2f} {chain / total:>6.0%}"
+
+
+def load_bound(limits=kit.LIMITS):
+    """C V^2 of the load at the typical corner (pJ)."""
+    corner = kit.corner("tt", limits)
+    return corner.params["cload"] * corner.params["vnn"] ** 2 * 1e12
+
+
+def load_bound_text():
+    corner = kit.corner("tt")
+    return (f"{corner.params['cload'] * 1e15:g} fF at {abs(corner.params['vnn']):g} V, "
+            f"{load_bound():.3f} pJ")

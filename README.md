@@ -14,7 +14,7 @@ writes Magic Tcl for the layouts, and hands the result to `signoff`.
 | Cell | Schematic | Layout | Sign-off |
 |---|---|---|---|
 | `hipnel_bootsw` (bootstrapping switch) | `cells/hipnel_bootsw.spice` | Magic, `lef/hipnel_bootsw.lef` | drc, lvs, pex, lef, `boot_low`, `boot_prediction` |
-| `hipnel_nls` (shifter) | `cells/hipnel_nls.spice` | not yet | `levels`, `transient`, `static`, `standby`, `stress` on the schematic |
+| `hipnel_nls` (shifter) | `cells/hipnel_nls.spice`, sizes refined (`design/refinement_report.txt`) | not yet | `levels`, `transient`, `static`, `standby`, `stress` on the schematic |
 | `hipnel_mux4` (mux) | not yet | not yet | open |
 
 Every item not met yet is listed in `signoff/pending`.
@@ -27,10 +27,20 @@ with the Python packages of `pyproject.toml`):
     make          # netlists and layouts from the committed sizes, then signoff run signoff/hipnel.toml
     make test     # the project's tests
 
-Other targets: `make size` sizes the stage pull-up and the switch's Cboost again and rewrites
-`design/hipnel_nls.toml` and the netlists, `make report` rewrites `design/bootstrap_report.txt` (equation (1) and
-the stage's drive ratio at every corner), `make hold` rewrites `design/standby_hold.txt` (the largest resistance
-through which the stopped pump may hold VNN), `make netlists` and `make layout` build the views alone.
+The sizing runs in two steps, neither part of the default build. `make size` writes the first cut,
+`design/first_cut.toml` (the stage pull-up from the drive ratio, Cboost from equation (1)). `make refine` starts
+from it and runs `hipnel refine`: COBYQA from `scipy.optimize` over ngspice runs of the schematic benches at the three
+corners, one ngspice process per corner whose sizes move with `alterparam` and `reset`, at most 60 candidate points,
+minimising the energy per cycle at tt while every row holds with the design margins. It writes the device table
+`design/hipnel_nls.toml` and `design/refinement_report.txt`, then remakes the netlists, the layout, the LEF, the
+bootstrap report and the standby hold report from the table. `make report` rewrites `design/bootstrap_report.txt`
+(equation (1) and the stage's drive ratio at every corner), `make hold` rewrites `design/standby_hold.txt` (the
+largest resistance through which the stopped pump may hold VNN), `make netlists` and `make layout` build the views
+alone.
+
+`make` runs `signoff run signoff/hipnel.toml` after building the views. The benches' scripts run as
+`.venv/bin/python`, so `signoff run signoff/hipnel.toml` typed by hand works too, from the project's root, once `make`
+or `make install` has made `.venv`; a `python3` without numpy, scipy and spicelib would not run them.
 `bash .ci/run` is the CI job.
 
 ## Tools
@@ -48,9 +58,9 @@ The Python packages are numpy, scipy, sympy, jinja2, spicelib and pytest, all ta
 
 | Path | Contents |
 |---|---|
-| `hipnel/` | the package: `kit` (kit parameters), `bootstrap` (equation (1)), `sizing`, `spice`, `standby` (the standby sequence and the hold run), `operating` (the held states), `measure` and `stress` (the benches' own measurements), `layout`, `cli` |
+| `hipnel/` | the package: `kit` (kit parameters), `bootstrap` (equation (1)), `sizing` (the first cut), `refine` (the refinement), `spice`, `standby` (the standby sequence and the hold run), `operating` (the held states), `measure` and `stress` (the benches' own measurements), `layout`, `cli` |
 | `templates/` | Jinja2 templates of the schematics, the bench and the Magic scripts |
-| `design/` | the device table, the bootstrap report and the standby hold report, all generated |
+| `design/` | the first cut, the device table, the refinement report, the bootstrap report and the standby hold report, all generated |
 | `cells/` | generated schematics |
 | `benches/` | the bench decks (`bootstrap.sp` and `standby.sp` generated, the others hand-written), their post scripts and the commands of the static and stress benches |
 | `lef/` | LEF views written by Magic |
