@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from hipnel import ROOT, design, kit, measure, ngspice, refine, spice
+from hipnel import ROOT, design, kit, ngspice, refine, spice
 
 
 def bound(figure, sense, limit):
