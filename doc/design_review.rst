@@ -215,7 +215,8 @@ Cases of the third review
        benches and the 40 mismatch samples once at the end; a budget of 60 candidate points. On this
        machine the deck loads in about 0.3 s and a reset takes about 0.06 s, against 1 to 4 s for a
        candidate's runs at one corner. ``make refine`` ran 44 candidate points (COBYQA stopped at its
-       last trust radius) and 372 ngspice runs in 292 s (``design/refinement_report.txt``).
+       last trust radius): 314 transients in the three ngspice processes, then 58 bench runs at the end,
+       in 292 and 324 s on two runs (``design/refinement_report.txt``).
      - ``tests/test_refine.py`` (a bounded search at tt from the committed sizes, the loop's figures
        against the benches run on their own at tt and ff_hot, the budget, bound and missing-figure errors).
    * - R4

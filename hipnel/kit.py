@@ -66,6 +66,15 @@ def corners(limits=LIMITS):
     return found
 
 
+def rows(limits=LIMITS):
+    """The rows of the specification, as {name: row}."""
+    try:
+        table = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"{limits}: {error}") from None
+    return {row["name"]: row for row in table.get("spec", [])}
+
+
 def corner(name, limits=LIMITS):
     for entry in corners(limits):
         if entry.name == name:

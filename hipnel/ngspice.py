@@ -67,7 +67,6 @@ class Session:
     circuit is loaded once and then moved with alterparam and reset. Everything it prints goes to session.log."""
 
     MARK = "@@hipnel-session"
-    REFUSED = re.compile(r"no such command|^Error\b|\berror\b|failed|Timestep too small|singular matrix", re.I)
 
     def __init__(self, folder):
         executable = shutil.which("ngspice")
@@ -107,7 +106,8 @@ class Session:
         self.log.flush()
         # ngspice echoes each command after its prompt; only its answers are judged.
         answers = "".join(line for line in printed if " -> " not in line)
-        refused = [line for line in answers.splitlines() if self.REFUSED.search(line) and "warning" not in line.lower()]
+        refused = [line for line in answers.splitlines()
+                   if (FAILURES.match(line) or "no such command" in line) and "warning" not in line.lower()]
         if refused:
             raise SimulationError(f"{self.folder}: {'; '.join(commands)[:200]}: {refused[0].strip()}; see session.log")
         return answers

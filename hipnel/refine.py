@@ -180,12 +180,10 @@ class Bound:
 
 
 def rows(limits=kit.LIMITS):
-    """The rows of the specification, as {name: row}."""
     try:
-        table = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise RefineError(f"{limits}: {error}") from None
-    return {row["name"]: row for row in table.get("spec", [])}
+        return kit.rows(limits)
+    except kit.KitError as error:
+        raise RefineError(str(error)) from None
 
 
 def limit(found, name):
@@ -280,11 +278,9 @@ class Worker:
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         netlist, self.values = spice.parametric(cells, table)
-        load = spice.instance_lines({"pullup": design.Device("pullup", cells[CELL]["pullup"].model,
-                                                             "{" + spice.parameter(CELL, "pullup", "w") + "}",
-                                                             "{" + spice.parameter(CELL, "pullup", "l") + "}")})["fet"]
+        load = spice.load_line(pullup=spice.standing(cells)[CELL]["pullup"])
         copy = bootstrap_copy(spice.render("bootstrap.sp.j2", bootstrap.CELL, table, devices=cells[bootstrap.CELL],
-                                           load_line=load("pullup", "stage", "boot", "vdd", "vdd")))
+                                           load_line=load))
         title, circuit, self.timing, self.arguments, edge = transient_circuit()
         self.settling = {"in_delay": "100n", "in_width": f"{operating.HIGH_UNTIL - 100e-9 - edge:.6g}",
                          "in_period": "10u"}
@@ -302,8 +298,9 @@ class Worker:
         self.session.send(["source refine.sp"])
         self.loads = 1
 
-    def move(self, cells, table=design.TABLE):
-        _, values = spice.parametric(cells, table)
+    def move(self, cells):
+        """The alterparam commands that take the deck from its present sizes to the cells'."""
+        values = spice.sizes(cells)
         changed = [f"alterparam {name}={value:.6g}" for name, value in values.items() if self.values.get(name) != value]
         self.values = values
         return changed
@@ -320,9 +317,9 @@ class Worker:
         raw = self.run(name, vdd, self.timing, self.arguments, commands)
         return transient_figures(raw, self.devices)
 
-    def evaluate(self, cells, low_vdd=False, table=design.TABLE):
+    def evaluate(self, cells, low_vdd=False):
         """Every figure of the loop at this corner for one candidate."""
-        figures = self.transient("transient", self.corner.vdd, self.move(cells, table))
+        figures = self.transient("transient", self.corner.vdd, self.move(cells))
         settle = self.run("settle", self.corner.vdd, self.settling, f"1n {operating.LOW_UNTIL:g} 0 5n")
         figures.update(static_figures(settle))
         if low_vdd:
@@ -331,9 +328,9 @@ class Worker:
             figures["low_vdd_delay_ns"] = max(at["delay_to_vnn_ns"], at["delay_to_gnd_ns"])
         return figures
 
-    def supply(self, vdd, cells, table=design.TABLE):
+    def supply(self, vdd, cells):
         """The transient bench's figures at another supply, with the delay chain's part of each delay."""
-        return self.transient(f"vdd_{vdd:g}", vdd, self.move(cells, table))
+        return self.transient(f"vdd_{vdd:g}", vdd, self.move(cells))
 
     def close(self):
         self.session.close()
@@ -530,8 +527,8 @@ def benches(config=CONFIG):
 
 def environment(corner, folder, vdd, seed=0):
     """What signoff hands a bench's scripts, and the device table of the netlist (HIPNEL_TABLE)."""
-    variables = {"HIPNEL_TABLE": str(folder / "table.toml"), "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
-                 "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_CORNER": corner.name,
+    variables = {"HIPNEL_TABLE": str(folder / "table.toml"), "SIGNOFF_DIR": str(folder),
+                 "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_CORNER": corner.name,
                  "SIGNOFF_PROCESS": corner.process, "SIGNOFF_VDD": f"{vdd:g}", "SIGNOFF_TEMP": f"{corner.temp:g}",
                  "SIGNOFF_CAP": corner.cap, "SIGNOFF_SEED": str(seed)}
     variables.update({f"SIGNOFF_{name.upper()}": f"{value:g}" for name, value in corner.params.items()})
@@ -567,7 +564,6 @@ def run_bench(bench, corner, folder, table_text, vdd=None, seed=None):
         return script(bench["command"], corner, folder, vdd, seed or 0)
     text = views.get(bench["deck"]) or (ROOT / bench["deck"]).read_text()
     title, body = text.split("\n", 1)
-    body = re.sub(r"^\.param vdd=.*$", "", body, flags=re.M)
     deck = f"{title}\n.include {folder / 'header.spice'}\n.include {folder / 'cells.spice'}\n{body}"
     figures = ngspice.run(deck, folder, "run")
     if "post" in bench:
@@ -620,10 +616,11 @@ class Outcome:
     rows: dict              # corner: {row: (value, limit, sense, held)}
     samples: dict           # seed: figures
     supplies: dict          # corner: {vdd: figures}
-    runs: int
+    runs: int               # transients in the corners' ngspice processes
     loads: int
     seconds: float
     budget: int
+    benches: int = 0        # bench runs at the end, each a batch ngspice or a bench script of several
 
 
 def corners_named(names, limits=kit.LIMITS):
@@ -639,7 +636,7 @@ def refine(start_table=design.FIRST_CUT, output=design.TABLE, report=REPORT, bud
     names = [corner.name for corner in corners]
     found_bounds = bounds()
     cells = cells_of(start_table)
-    starts(cells)
+    starts(cells)   # a start outside the bounds fails here, before any ngspice starts
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kept = open(folder / "candidates.txt", "w")
@@ -657,8 +654,8 @@ def refine(start_table=design.FIRST_CUT, output=design.TABLE, report=REPORT, bud
         loop += [Worker(corner, folder / corner.name, cells, start_table) for corner in corners]
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(loop)) as pool:
             def evaluate(moved):
-                runs = {worker.corner.name: pool.submit(worker.evaluate, moved, worker.corner.name in low_corners,
-                                                        start_table) for worker in loop}
+                runs = {worker.corner.name: pool.submit(worker.evaluate, moved, worker.corner.name in low_corners)
+                        for worker in loop}
                 figures = {}
                 for name, run in runs.items():
                     try:
@@ -672,8 +669,7 @@ def refine(start_table=design.FIRST_CUT, output=design.TABLE, report=REPORT, bud
             supplies = {}
             if finish:
                 for vdd in (LOW_VDD, STRETCH_VDD):
-                    runs = {worker.corner.name: pool.submit(worker.supply, vdd, chosen.cells, start_table)
-                            for worker in loop}
+                    runs = {worker.corner.name: pool.submit(worker.supply, vdd, chosen.cells) for worker in loop}
                     for name, run in runs.items():
                         supplies.setdefault(name, {})[vdd] = run.result()
     finally:
@@ -702,7 +698,7 @@ def refine(start_table=design.FIRST_CUT, output=design.TABLE, report=REPORT, bud
     failed = [seed for seed, figures in outcome.samples.items() if figures.get("switched") != 1]
     if failed:
         raise RefineError(f"the chosen sizes miss {LOW_VDD_ROW} in the samples of seeds {failed}")
-    outcome.runs += sum(len(END_ROWS) for _ in corners) + len(outcome.samples)
+    outcome.benches = len(END_ROWS) * len(corners) + len(outcome.samples)
     outcome.seconds = time.monotonic() - began
     spice.write(output, text)
     spice.write(report, report_text(outcome, start_table, found_bounds))
@@ -719,8 +715,9 @@ def report_text(outcome, start_table, found_bounds):
              f"COBYQA (scipy.optimize) over {len(VARIABLES)} variables, each on [0, 1] between its bounds; budget "
              f"{outcome.budget} candidate points.",
              f"Candidate points run: {len(outcome.candidates)}; the chosen one is candidate {chosen.number}.",
-             f"ngspice: one process per corner ({outcome.loads} loads of the deck), {outcome.runs} runs in all "
-             f"(transients in the loop, the supplies at the end, the end benches and the samples).",
+             f"ngspice: one process per corner ({outcome.loads} loads of the deck) ran {outcome.runs} transients, those "
+             f"of the loop and of the supplies; then {outcome.benches} bench runs, the rows at the end at each corner "
+             f"and the mismatch samples, each a batch ngspice or a bench script that runs several.",
              f"Wall time on this machine: {outcome.seconds:.0f} s.", "",
              "VARIABLES", f"{'name':<16} {'low':>6} {'high':>6} {'start':>8} {'end':>8}  about"]
     for variable in VARIABLES:

@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import jinja2
@@ -77,25 +78,29 @@ def parameter(cell, device, field):
     return f"{cell}__{device}__{field}"
 
 
+def sizes(cells):
+    """Every width and length of the cells ({cell: {name: Device}}) under its parameter's name."""
+    return {parameter(cell, name, field): getattr(device, field)
+            for cell, found in cells.items() for name, device in found.items() for field in ("w", "l")}
+
+
+def standing(cells):
+    """The cells with every width and length replaced by its parameter, in braces."""
+    return {cell: {name: dataclasses.replace(device, w="{" + parameter(cell, name, "w") + "}",
+                                             l="{" + parameter(cell, name, "l") + "}")
+                   for name, device in found.items()} for cell, found in cells.items()}
+
+
 def parametric(cells, table=design.TABLE):
     """The netlist of netlist() with every width and length a .param, and those parameters at the given sizes:
     (netlist, {parameter: value})."""
-    values, standing = {}, {}
-    for cell, found in cells.items():
-        standing[cell] = {}
-        for name, device in found.items():
-            sizes = {}
-            for field in ("w", "l"):
-                key = parameter(cell, name, field)
-                values[key] = getattr(device, field)
-                sizes[field] = "{" + key + "}"
-            standing[cell][name] = design.Device(name, device.model, sizes["w"], sizes["l"], device.nf)
-    return netlist(standing, table), values
+    return netlist(standing(cells), table), sizes(cells)
 
 
-def load_line(table=design.TABLE):
-    """The stage pull-up that the bootstrap bench hangs on BOOT."""
-    return instance_lines({"pullup": design.pullup(table)})["fet"]("pullup", "stage", "boot", "vdd", "vdd")
+def load_line(table=design.TABLE, pullup=None):
+    """The stage pull-up that the bootstrap bench hangs on BOOT: the table's, or the device given."""
+    pullup = design.pullup(table) if pullup is None else pullup
+    return instance_lines({"pullup": pullup})["fet"]("pullup", "stage", "boot", "vdd", "vdd")
 
 
 def views(table=design.TABLE):

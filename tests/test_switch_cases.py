@@ -1,8 +1,6 @@
-import tomllib
-
 import pytest
 
-from hipnel import ROOT, design, kit, ngspice, spice
+from hipnel import design, kit, ngspice, spice
 from switch_runs import island_diode, schematic
 
 pytestmark = pytest.mark.ngspice
@@ -79,8 +77,7 @@ print n1_held_v boot_held_v
 
 
 def forward_limit():
-    rows = tomllib.loads((ROOT / "signoff" / "hipnel.limits.toml").read_text())["spec"]
-    return next(row["max"] for row in rows if row["name"] == "junction_forward")
+    return kit.rows()["junction_forward"]["max"]
 
 
 @pytest.mark.parametrize("name", CORNERS)
