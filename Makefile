@@ -6,8 +6,10 @@ CONFIG := signoff/hipnel.toml
 TABLE := design/hipnel_nls.toml
 LAYOUTS := build/gds/hipnel_bootsw.gds
 SOURCES := $(wildcard hipnel/*.py)
+VIEWS := cells/hipnel_bootsw.spice cells/hipnel_nls.spice benches/bootstrap.sp benches/standby.sp \
+	lef/hipnel_bootsw.lef lef/hipnel_bootsw.halo.toml
 
-.PHONY: all install netlists layout size refine report hold test test-v1 signoff clean
+.PHONY: all install netlists layout views size refine report hold test test-v1 signoff clean
 
 all: signoff
 
@@ -25,21 +27,22 @@ netlists: install
 
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: $(TABLE) $(SOURCES) $(wildcard templates/magic/*) | install
+$(LAYOUTS) &: $(TABLE) $(SOURCES) $(wildcard floorplans/*.toml) $(wildcard templates/magic/*) | install
 	hipnel layout
+
+# Every generated view is built under build/, and only this target copies it over its committed copy.
+views: netlists layout
+	for view in $(VIEWS); do cp build/$$view $$view; done
 
 # SIZING (not part of the default build): the first cut, then the refinement from it into the device table, and
 # the views and reports that follow from the table
 size: install
 	hipnel size
 
-refine: install
+# The stress bench among the rows at the end reads the built standby deck.
+refine: netlists
 	hipnel refine
-	hipnel netlist
-	hipnel layout
-	hipnel report --output design/bootstrap_report.txt
-	hipnel hold --output design/standby_hold.txt
-	cp build/lef/hipnel_bootsw.lef lef/hipnel_bootsw.lef
+	$(MAKE) views report hold
 
 report: install
 	hipnel report --output design/bootstrap_report.txt

@@ -9,7 +9,8 @@ sys.path.insert(0, str(ROOT))
 from hipnel import measure, ngspice, operating, stress  # noqa: E402
 
 CELL = "hipnel_nls"
-STIMULI = {"transient": ROOT / "benches" / "transient.sp", "standby": ROOT / "benches" / "standby.sp"}
+# The standby deck is the one that `make netlists` builds and the standby bench runs.
+STIMULI = {"transient": ROOT / "benches" / "transient.sp", "standby": ROOT / "build" / "benches" / "standby.sp"}
 CLASSES = {"1v8": "peak_1v8_v", "5v0": "peak_5v0_v", "mim": "peak_mim_v"}
 
 # EDGES FROM LEAKED LEVELS
@@ -73,6 +74,8 @@ def edge_copies(levels, held, v1):
 
 def stimulus(path, name, header, netlist):
     """A bench deck's circuit with every node saved, on the header and netlist of this run."""
+    if not path.is_file():
+        raise BenchError(f"no deck {path}")
     text = path.read_text()
     title, body = text.split("\n", 1)
     if ".control" not in body:

@@ -250,9 +250,24 @@ Cases of the layout and sizing review
    * - L1
      - The switch's layout cannot be placed twice mirrored, its only edge pin is IN, no metal5 blockage
        covers Cboost, and its floorplan is code that draws single fingers and places no subcell.
-     - not built yet
-     - Floorplans as data realised by one placer, a halo for each cell, and metal5 blocked over Cboost.
-     - ``build:cell:hipnel_nls`` (the shifter's layout needs the placer).
+     - fixed for the switch
+     - Floorplans are data (``floorplans/``) realised by one placer, ``hipnel.placer``: rows in wells with
+       their taps, one channel of tracks per row, pins on the left and right edges, instances with their
+       orientation, and multi-finger devices. Each built cell records its halo in ``lef/{cell}.halo.toml``, the
+       placer refuses an instance inside another's halo, and the LEF blocks metal5 over Cboost. The switch is
+       redrawn from its floorplan with IN, BOOT and VDD on its left edge and VSS on its right, and its bottom
+       plate keeps 0.6 um from the right and bottom edges and more from the others. In the sign-off run of
+       this change the switch measures 14.14 x 12.59 um (178.9 um2 from lvs), its extracted netlist holds
+       57.3 fF of wiring capacitance in all, and BOOT falls to -1.246 V at ss_cold; the same figures from the
+       run of commit 3772c1d, drawn by the former writer, were 181.8 um2, 51.6 fF and -1.2605 V. Summed by
+       net over both ends of each capacitor, VDD gains 5.3 fF (the VDD track across the channel and its ties),
+       VSS 3.6 fF, BOOT 1.2 fF (its track to the left edge) and N1 0.5 fF.
+     - ``tests/test_placer.py`` (fit errors, a device with no well, a well with no tap, an instance inside the
+       halo at the least gap and 0.01 um less, a mirrored instance built by Magic, a multi-finger inverter
+       checked by Magic's full DRC and extraction); ``tests/test_layout.py`` (pins on the edge, metal5 over
+       Cboost, the halo against a hand calculation); the sign-off's drc, lvs, pex, lef and rebuilt of
+       ``hipnel_bootsw`` and its rows ``boot_low`` and ``boot_prediction``. The shifter's own layout is
+       ``build:cell:hipnel_nls``.
    * - L2
      - The delay chain sets the delay at low supply: at ss_cold and 1.0 V, N2 falls about 115 ns after IN.
      - handled, not fixed

@@ -36,7 +36,7 @@ def report(arguments):
 
 def hold(arguments):
     with tempfile.TemporaryDirectory(prefix="hipnel-hold-") as scratch:
-        text = standby.hold_report(kit.corners(), spice.schematics(), scratch)
+        text = standby.hold_report(kit.corners(), spice.schematics(arguments.table), scratch)
     if arguments.output:
         spice.write(arguments.output, text)
     print(text, end="")
@@ -57,7 +57,8 @@ def main(argv=None):
     improved.add_argument("--budget", type=int, default=refine.BUDGET, help="candidate points, at most")
     improved.add_argument("--corners", help="corners to run, separated by commas (default: every corner)")
     improved.set_defaults(run=refined)
-    commands.add_parser("netlist", help="schematics and benches from the device table").set_defaults(run=netlist)
+    built = commands.add_parser("netlist", help="schematics and benches from the device table, under build/")
+    built.set_defaults(run=netlist)
     commands.add_parser("layout", help="Magic layout from the device table").set_defaults(run=layout)
     told = commands.add_parser("report", help="equation (1) at every corner, with what was read from the kit")
     told.add_argument("--output")

@@ -559,7 +559,7 @@ def run_bench(bench, corner, folder, table_text, vdd=None, seed=None):
     table.write_text(table_text)
     views = spice.views(table)
     (folder / "header.spice").write_text(ngspice.header(corner, vdd=vdd, seed=seed))
-    (folder / "cells.spice").write_text("".join(views[f"cells/{cell}.spice"] for cell in spice.CELLS))
+    (folder / "cells.spice").write_text("".join(views[f"build/cells/{cell}.spice"] for cell in spice.CELLS))
     if "command" in bench:
         return script(bench["command"], corner, folder, vdd, seed or 0)
     text = views.get(bench["deck"]) or (ROOT / bench["deck"]).read_text()

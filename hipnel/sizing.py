@@ -2,7 +2,7 @@ import math
 import tempfile
 from pathlib import Path
 
-from . import bootstrap, design, kit, layout, ngspice, spice
+from . import bootstrap, design, kit, ngspice, placer, spice
 
 
 class SizingError(Exception):
@@ -70,7 +70,7 @@ N1_START = 0.08
 
 def island():
     devices = {name: design.Device(name, model, w, l) for name, (model, w, l) in SWITCH.items()}
-    return tuple(math.ceil(side / ISLAND_GRID - 1e-9) * ISLAND_GRID for side in layout.minimum_island(devices))
+    return tuple(math.ceil(side / ISLAND_GRID - 1e-9) * ISLAND_GRID for side in placer.minimum_island(devices))
 
 
 # DRIVE RATIO OF THE STAGE

@@ -63,9 +63,9 @@ def write(path, text):
     return path
 
 
-def schematics():
-    """The committed schematic of every cell, as one netlist."""
-    return "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS)
+def schematics(table=design.TABLE):
+    """The schematic of every cell, as one netlist, written from the device table."""
+    return "".join(render(f"{cell}.spice.j2", cell, table) for cell in CELLS)
 
 
 def netlist(cells, table=design.TABLE):
@@ -104,9 +104,11 @@ def load_line(table=design.TABLE, pullup=None):
 
 
 def views(table=design.TABLE):
-    """Every generated schematic and bench, as {path under the project: text}."""
-    return {"cells/hipnel_bootsw.spice": render("hipnel_bootsw.spice.j2", "hipnel_bootsw", table),
-            "cells/hipnel_nls.spice": render("hipnel_nls.spice.j2", design.SHIFTER, table),
-            "benches/bootstrap.sp": render("bootstrap.sp.j2", "hipnel_bootsw", table, load_line=load_line(table)),
-            "benches/standby.sp": environment().get_template("standby.sp.j2").render(
+    """Every generated schematic and bench, as {path of the built file under the project: text}. Its committed copy
+    lies at the same path without build/."""
+    return {"build/cells/hipnel_bootsw.spice": render("hipnel_bootsw.spice.j2", "hipnel_bootsw", table),
+            "build/cells/hipnel_nls.spice": render("hipnel_nls.spice.j2", design.SHIFTER, table),
+            "build/benches/bootstrap.sp": render("bootstrap.sp.j2", "hipnel_bootsw", table,
+                                                 load_line=load_line(table)),
+            "build/benches/standby.sp": environment().get_template("standby.sp.j2").render(
                 template="templates/standby.sp.j2", **standby.bench())}

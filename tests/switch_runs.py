@@ -2,7 +2,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from hipnel import ROOT, bootstrap, design, ngspice
+from hipnel import bootstrap, design, ngspice, spice
 
 JUNCTION = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 
@@ -29,15 +29,15 @@ def island_diode(table):
 
 
 def schematic(inside=()):
-    """The switch's committed schematic with lines added inside its subcircuit."""
-    text = (ROOT / "cells" / "hipnel_bootsw.spice").read_text()
+    """The switch's schematic from the device table with lines added inside its subcircuit."""
+    text = spice.views()["build/cells/hipnel_bootsw.spice"]
     return text.replace(".ends hipnel_bootsw", "\n".join([*inside, ".ends hipnel_bootsw"]))
 
 
 def run_switch(corner, folder, inside=(), linear_load=None, raw=()):
     """The bootstrap bench on the switch's schematic, with lines added inside the switch and, where given, a linear
     capacitance (F) in place of the pull-up."""
-    bench = (ROOT / "benches" / "bootstrap.sp").read_text()
+    bench = spice.views()["build/benches/bootstrap.sp"]
     if linear_load is not None:
         bench, count = re.subn(r"(?m)^XPULLUP .*$", f"CPULLUP boot vdd {linear_load:g}", bench)
         assert count == 1, "the bench has no pull-up line to replace"

@@ -1,14 +1,8 @@
 import re
-import shutil
 
 import pytest
 
 from hipnel import ROOT, cli, design, kit, sizing, spice
-
-
-@pytest.mark.parametrize("path", ["cells/hipnel_bootsw.spice", "cells/hipnel_nls.spice", "benches/bootstrap.sp"])
-def test_committed_views_equal_the_rendered_ones(path):
-    assert (ROOT / path).read_text() == spice.views(design.TABLE)[path], f"run 'make netlists' and commit {path}"
 
 
 @pytest.mark.ngspice
@@ -25,7 +19,7 @@ def test_committed_report_equals_a_fresh_one():
 
 
 def test_schematic_names_every_device_of_the_table():
-    text = spice.views(design.TABLE)["cells/hipnel_bootsw.spice"]
+    text = spice.views(design.TABLE)["build/cells/hipnel_bootsw.spice"]
     for name in design.devices("hipnel_bootsw"):
         assert f"\nX{name.upper()} " in text
 
@@ -36,7 +30,7 @@ PAIRS = {"pullup": ("PULLUP1", "PULLUP2"), "cascode": ("MN3", "MN4"), "pulldown"
 
 
 def test_shifter_writes_each_entry_at_its_size():
-    lines = spice.views(design.TABLE)["cells/hipnel_nls.spice"].splitlines()
+    lines = spice.views(design.TABLE)["build/cells/hipnel_nls.spice"].splitlines()
     for name, device in design.devices(design.SHIFTER).items():
         for instance in PAIRS.get(name, (name.upper(),)):
             line = next((line for line in lines if line.startswith(f"X{instance} ")), None)

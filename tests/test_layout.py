@@ -1,9 +1,10 @@
 import os
 import stat
+import tomllib
 
 import pytest
 
-from hipnel import ROOT, design, layout
+from hipnel import design, layout, placer
 
 CELL = "hipnel_bootsw"
 
@@ -34,7 +35,7 @@ def fake_magic(tmp_path, monkeypatch, body):
 
 def test_script_places_every_device_of_the_table(tmp_path):
     devices = design.devices(CELL)
-    text = layout.script(CELL, layout.plan(devices, design.island(CELL)), tmp_path, design.TABLE)
+    text = layout.script(CELL, layout.plan(CELL), tmp_path, design.TABLE, placer.FLOORPLANS)
     for name, device in devices.items():
         line = next((line for line in text.splitlines() if line.strip().startswith(f"place x{name} ")), None)
         assert line, f"no placement of {name}"
@@ -61,12 +62,11 @@ def test_table_with_a_garbled_size_fails(tmp_path, size):
 def test_capacitor_side_off_the_centring_grid_fails(tmp_path, side, fails):
     cboost = design.devices(CELL)["cboost"]
     table = edited(tmp_path, f'model = "cap_mim_m3_1"\nw = {cboost.w:g}', f'model = "cap_mim_m3_1"\nw = {side}')
-    devices, island = design.devices(CELL, table), design.island(CELL, table)
     if fails:
-        with pytest.raises(layout.LayoutError, match="centre"):
-            layout.plan(devices, island)
+        with pytest.raises(layout.LayoutError, match="cboost.*centre"):
+            layout.plan(CELL, table)
     else:
-        layout.plan(devices, island)
+        layout.plan(CELL, table)
 
 
 def test_island_smaller_than_its_devices_fails(tmp_path):
@@ -103,7 +103,30 @@ def test_build_writes_every_view(built):
         assert f"PIN {port}\n" in lef
 
 
-def test_committed_lef_equals_a_fresh_build(built):
-    _, files = built
-    committed = ROOT / "lef" / f"{CELL}.lef"
-    assert committed.read_text() == files["lef"].read_text(), f"run 'make layout' and copy the LEF to {committed}"
+def test_lef_blocks_metal5_over_the_capacitor(built):
+    out, files = built
+    capm = layout.plan(CELL).capm
+    lef = files["lef"].read_text()
+    obstructions = lef[lef.index("  OBS"):]
+    assert "LAYER met5 ;" in obstructions
+    block = obstructions[obstructions.index("LAYER met5 ;"):].splitlines()[1].split()
+    x0, y0, x1, y1 = (float(value) for value in block[1:5])
+    assert x0 <= capm.x0 and y0 <= capm.y0 and x1 >= capm.x1 and y1 >= capm.y1
+
+
+def test_pins_lie_on_the_cell_edge(built):
+    out, _ = built
+    cell = layout.record(CELL, out)
+    for net in ("in", "boot", "vdd", "vss"):
+        assert any(abs(rect.x0) < 1e-6 or abs(rect.x1 - cell.width) < 1e-6 for _, rect in cell.pins[net]), net
+
+
+def test_halo_against_a_hand_calculation(built):
+    """The island's deep n-well starts 0.4 um inside the cell's left and bottom edges (the n-well ring reaches 0.4
+    past it), so a neighbour's deep n-well must keep 6.3 - 0.4 = 5.9 um from those edges."""
+    out, files = built
+    halo = tomllib.loads(files["halo"].read_text())
+    assert halo["dnwell"]["left"] == pytest.approx(5.9)
+    assert halo["dnwell"]["bottom"] == pytest.approx(5.9)
+    cell = layout.record(CELL, out)
+    assert halo["width"] == pytest.approx(cell.width) and halo["height"] == pytest.approx(cell.height)

@@ -161,7 +161,7 @@ def test_a_transient_bench_without_its_pulse_fails(tmp_path):
 
 
 def test_a_bootstrap_bench_without_its_load_fails():
-    text = spice.views()["benches/bootstrap.sp"]
+    text = spice.views()["build/benches/bootstrap.sp"]
     with pytest.raises(refine.RefineError, match="xpullup"):
         refine.bootstrap_copy("\n".join(line for line in text.splitlines() if not line.startswith("XPULLUP")))
 

@@ -4,8 +4,6 @@ import pytest
 
 from hipnel import ROOT, kit, ngspice, spice, standby
 
-BENCH = ROOT / "benches" / "standby.sp"
-
 
 def cells(drop=None):
     text = spice.schematics()
@@ -15,8 +13,12 @@ def cells(drop=None):
     return text
 
 
+def bench():
+    return spice.views()["build/benches/standby.sp"]
+
+
 def worst_block():
-    text = BENCH.read_text()
+    text = bench()
     return text[text.index("* WORST OF ALL COPIES"):text.index(".endc")]
 
 
@@ -61,8 +63,7 @@ def test_worst_block_takes_the_largest_in_either_order(tmp_path, order):
 @pytest.mark.ngspice
 def test_push_moves_an_undriven_out_that_the_hold_alone_keeps_at_vss(tmp_path):
     """Without MN6, OUT keeps the 0 V it had in standby with IN low, so only the push shows it undriven."""
-    bench = BENCH.read_text()
-    title, body = bench.split("\n", 1)
+    title, body = bench().split("\n", 1)
     body = body.replace("meas tran push_low_1u_1 ", "meas tran before_low_1u find v(out_low_1u) at=519u\n"
                         "meas tran push_low_1u_1 ")
     deck = "\n".join([title, ngspice.header(kit.corner("ff_hot")), cells(drop="XMN6"), body])
@@ -102,7 +103,7 @@ def test_hold_run_at_one_megohm_against_the_standby_bench(tmp_path):
     ngspice.run(standby.hold_deck(corner, cells()), tmp_path / "hold", "hold")
     resistance, _, high, low = standby.hold_points((tmp_path / "hold" / "hold.log").read_text())[0]
     assert resistance == standby.HOLD_RESISTANCE
-    title, body = BENCH.read_text().split("\n", 1)
+    title, body = bench().split("\n", 1)
     printed = ngspice.run("\n".join([title, ngspice.header(corner), cells(), body]), tmp_path / "bench", "standby")
     assert high * 1000 == pytest.approx(printed["error_in_high_mv"], abs=1.0)
     assert low * 1000 == pytest.approx(printed["error_in_low_mv"], abs=1.0)

@@ -60,7 +60,7 @@ def test_garbled_raw_fails(tmp_path):
 
 @pytest.mark.ngspice
 def test_netlist_without_the_shifter_fails(tmp_path):
-    done = run_static(kit.corner("tt"), tmp_path, netlist=(ROOT / "cells" / "hipnel_bootsw.spice").read_text())
+    done = run_static(kit.corner("tt"), tmp_path, netlist=spice.views()["build/cells/hipnel_bootsw.spice"])
     assert done.returncode != 0
 
 

@@ -1,0 +1,221 @@
+import shutil
+import subprocess
+
+import pytest
+
+from hipnel import ROOT, design, layout, placer
+from hipnel.geometry import LayoutError, Rect
+
+CELL = "hipnel_bootsw"
+CASES = ROOT / "tests" / "cases"
+
+
+def floorplan_with(tmp_path, old, new, cell=CELL, folder=placer.FLOORPLANS):
+    """A copy of a floorplan with one passage replaced, in a folder of its own."""
+    text = (folder / f"{cell}.toml").read_text()
+    assert text.count(old) == 1, old
+    copy = tmp_path / "floorplans"
+    copy.mkdir(exist_ok=True)
+    (copy / f"{cell}.toml").write_text(text.replace(old, new))
+    return copy
+
+
+def plan_with(tmp_path, old, new):
+    return layout.plan(CELL, floorplans=floorplan_with(tmp_path, old, new))
+
+
+# FIT
+def test_committed_floorplan_fits():
+    plan = layout.plan(CELL)
+    assert set(plan.pins) == {"in", "boot", "vdd", "vss"}
+
+
+@pytest.mark.parametrize("x, fails", [("10.61", False), ("10.605", True)])
+def test_well_too_near_the_island_fails(tmp_path, x, fails):
+    change = ("x = 10.62\ny = 5.1", f"x = {x}\ny = 5.1")
+    if fails:
+        with pytest.raises(LayoutError, match="well island's dnwell is 4.495 um from well mp2's nwell5, where 4.5"):
+            plan_with(tmp_path, *change)
+    else:
+        plan_with(tmp_path, *change)
+
+
+def test_crossing_tracks_fail_with_their_nets(tmp_path):
+    with pytest.raises(LayoutError, match="wires too close: .*(x|boot|in|d1|d2|n2).* on metal1"):
+        plan_with(tmp_path, 'tracks = ["vdd", "n1", "vss", "boot", "in", "d1", "d2", "n2", "x"]',
+                  'tracks = ["x", "n2", "d2", "d1", "in", "boot", "vss", "n1", "vdd"]')
+
+
+def test_track_that_misses_the_capacitor_fails(tmp_path):
+    with pytest.raises(LayoutError, match="capacitor cboost: track n1 .* misses the MIM"):
+        plan_with(tmp_path, "bottom = 0.6\n", "bottom = 6.0\n")
+
+
+def test_island_too_small_names_the_island(tmp_path):
+    table = tmp_path / "table.toml"
+    table.write_text(design.TABLE.read_text().replace("pwell_h = 3.8", "pwell_h = 3.5"))
+    with pytest.raises(LayoutError, match="island island: p-well 3.65 x 3.5 um is too small for mn1, mn2"):
+        layout.plan(CELL, table)
+
+
+# DATA
+def test_device_with_no_well_fails(tmp_path):
+    with pytest.raises(LayoutError, match="device inv2n has no well"):
+        plan_with(tmp_path, 'devices = ["inv1n", "inv2n", "inv3n"]', 'devices = ["inv1n", "inv3n"]')
+
+
+def test_device_placed_twice_fails(tmp_path):
+    with pytest.raises(LayoutError, match="inv2n is placed twice, in well nmos and well pmos"):
+        plan_with(tmp_path, 'devices = ["mp1", "inv1p", "inv2p", "inv3p"]',
+                  'devices = ["mp1", "inv1p", "inv2p", "inv3p", "inv2n"]')
+
+
+def test_well_with_no_tap_fails(tmp_path):
+    with pytest.raises(LayoutError, match="well nmos has no tap"):
+        plan_with(tmp_path, 'net = "vss"\ntap = "strip"\n', 'net = "vss"\n')
+
+
+def test_device_in_a_well_of_the_wrong_kind_fails(tmp_path):
+    with pytest.raises(LayoutError, match="inv1n is a nfet_01v8; a nwell well holds pfet_01v8"):
+        plan_with(tmp_path, 'kind = "substrate"', 'kind = "nwell"')
+
+
+def test_net_without_a_track_fails(tmp_path):
+    with pytest.raises(LayoutError, match="mp1.d is on net x, which has no track in channel chain"):
+        plan_with(tmp_path, '"n2", "x"]', '"n2"]')
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ('channel = "chain"\nx = 0\ny = 0', 'channel = "spine"\nx = 0\ny = 0', "routes to no channel 'spine'"),
+    ('right_of = "island"', 'right_of = "nowhere"', "names no well nowhere"),
+    ('edge = "right"', 'edge = "top"', "pin vss: edge 'top' is neither left nor right"),
+    ('kind = "substrate"', 'kind = "pwell"', "well nmos is of kind 'pwell'"),
+])
+def test_garbled_floorplan_fails(tmp_path, old, new, says):
+    with pytest.raises(LayoutError, match=says):
+        plan_with(tmp_path, old, new)
+
+
+def test_missing_floorplan_fails(tmp_path):
+    with pytest.raises(LayoutError, match="no such file|No such file"):
+        layout.plan(CELL, floorplans=tmp_path)
+
+
+def test_unreadable_schematic_line_fails():
+    with pytest.raises(LayoutError, match="cannot read the nets of 'XM1 a b c sky130_fd_pr__nfet_01v8 w=1 l=1'"):
+        placer.connections(".subckt sw a b c\nXM1 a b c sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n", "sw")
+
+
+def test_schematic_without_the_cell_fails():
+    with pytest.raises(LayoutError, match="the schematic has no devices of sw"):
+        placer.connections(".subckt other a b\nXM1 a b a b sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n", "sw")
+
+
+# MULTI-FINGER DEVICES
+def test_fingers_alternate_drain_and_source():
+    device = placer.Mos(design.Device("mp", "pfet_01v8", 3, 0.5, 3))
+    columns = device.columns()
+    assert [role for _, role in columns] == ["d", "s", "d", "s"]
+    assert [round(x, 3) for x, _ in columns] == [-1.185, -0.395, 0.395, 1.185]
+    assert [round(pad.cx, 3) for pad in device.gate_pads(1)] == [-0.79, 0.0, 0.79]
+
+
+def test_alternating_poly_contacts_are_refused():
+    with pytest.raises(LayoutError, match="mn: 2 fingers of l = 0.15 um"):
+        placer.check_device(design.Device("mn", "nfet_01v8", 2, 0.15, 2))
+
+
+@pytest.mark.magic
+def test_multi_finger_inverter_is_drawn_clean_and_connected(tmp_path):
+    out = tmp_path / "build"
+    layout.build("finger_test", table=CASES / "finger_table.toml", out=out, floorplans=CASES / "floorplans",
+                 netlist=(CASES / "finger_test.spice").read_text())
+    script = tmp_path / "check.tcl"
+    script.write_text("load finger_test\nselect top cell\ndrc style drc(full)\ndrc check\ndrc catchup\n"
+                      'puts "errors [drc list count total]"\nextract all\next2spice lvs\n'
+                      f"ext2spice -o {tmp_path / 'extracted.spice'}\nquit -noprompt\n")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(layout.magicrc()), str(script)],
+                            cwd=out / "mag", capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert "errors 0" in result.stdout, result.stdout[-2000:]
+    lines = (tmp_path / "extracted.spice").read_text().splitlines()
+    nmos = next(line for line in lines if line.startswith("Xxmn ")).split()
+    pmos = next(line for line in lines if line.startswith("Xxmp ")).split()
+    # every drain column on y, every gate on a, every source column on its rail
+    assert sorted(nmos[1:-1]) == sorted(["y", "a", "a", "vss", "y", "vss"])
+    assert sorted(pmos[1:-1]) == sorted(["vdd", "vdd", "a", "y", "a", "vdd", "y", "a"])
+
+
+# INSTANCES AND HALOS
+@pytest.fixture(scope="module")
+def switch(tmp_path_factory):
+    """The switch built once, for the cells that place it."""
+    out = tmp_path_factory.mktemp("switch")
+    layout.build(CELL, out=out)
+    return out, layout.record(CELL, out)
+
+
+def facing_gap(cell):
+    """The least gap between a switch and its mirror image placed right of it, from the halo."""
+    halo = cell.halo()
+    return max(2 * sides["right"] - placer.HALO_SPACING[layer] for layer, sides in halo.items())
+
+
+def pair(tmp_path, cell, gap):
+    text = (CASES / "floorplans" / "mirror_pair.toml").read_text().replace("x = 20\n", f"x = {cell.width + gap:.3f}\n")
+    folder = tmp_path / "floorplans"
+    folder.mkdir(exist_ok=True)
+    (folder / "mirror_pair.toml").write_text(text)
+    return folder
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("short, fails", [(0.0, False), (0.01, True)])
+def test_instance_inside_another_halo_fails(tmp_path, switch, short, fails):
+    _, cell = switch
+    folder = pair(tmp_path, cell, facing_gap(cell) - short)
+    if fails:
+        with pytest.raises(LayoutError, match="instance left lies within the halo of instance right: its nwell"):
+            layout.plan("mirror_pair", floorplans=folder, subcells={CELL: cell})
+    else:
+        layout.plan("mirror_pair", floorplans=folder, subcells={CELL: cell})
+
+
+@pytest.mark.magic
+def test_mirrored_instance_pins_land_where_the_mirror_puts_them(tmp_path, switch):
+    out, cell = switch
+    build = tmp_path / "build"
+    shutil.copytree(out, build)
+    folder = pair(tmp_path, cell, 5.0)
+    layout.build("mirror_pair", out=build, floorplans=folder, subcells=[CELL])
+    plan = layout.plan("mirror_pair", floorplans=folder, subcells={CELL: cell})
+    x = cell.width + 5.0
+    # IN is on the switch's left edge, so the mirror puts it on the right edge of the second instance
+    (layer, rect), = plan.instances["right"]["in"]
+    assert rect.x1 == pytest.approx(x + cell.width) and layer == "metal2"
+    (_, left), = plan.instances["left"]["in"]
+    assert left.x0 == pytest.approx(0.0) and left.y0 == pytest.approx(rect.y0)
+
+
+def test_unknown_orientation_fails(tmp_path):
+    cell = placer.Subcell(CELL, 10.0, 10.0, {}, {"dnwell": [Rect(0.4, 0.4, 6.0, 6.0)]})
+    folder = tmp_path / "floorplans"
+    folder.mkdir()
+    (folder / "mirror_pair.toml").write_text(
+        (CASES / "floorplans" / "mirror_pair.toml").read_text().replace('"FN"', '"R90"'))
+    with pytest.raises(LayoutError, match="instance right: orientation 'R90'"):
+        layout.plan("mirror_pair", floorplans=folder, subcells={CELL: cell})
+
+
+@pytest.mark.parametrize("first, second", [("left", "right"), ("right", "left")])
+def test_halo_spacing_of_deep_n_wells(tmp_path, first, second):
+    """Two made-up cells whose deep n-wells lie 6.2 um apart, in either order of the floorplan."""
+    cell = placer.Subcell("well_test", 4.0, 4.0, {}, {"dnwell": [Rect(0.5, 0.5, 3.5, 3.5)]})
+    xs = {"left": 0.0, "right": 4.0 + 5.2}
+    text = 'cell = "pair"\n' + "".join(f'\n[[instance]]\nname = "{name}"\ncell = "well_test"\nx = {xs[name]}\ny = 0\n'
+                                      for name in (first, second))
+    folder = tmp_path / "floorplans"
+    folder.mkdir()
+    (folder / "pair.toml").write_text(text)
+    with pytest.raises(LayoutError, match=f"instance {first} lies within the halo of instance {second}: its dnwell "
+                                          f"is 6.2 um from theirs, where 6.3 um is needed"):
+        layout.plan("pair", floorplans=folder, subcells={"well_test": cell})
