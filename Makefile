@@ -4,10 +4,10 @@ export PATH := $(VENV)/bin:$(PATH)
 
 CONFIG := signoff/hipnel.toml
 TABLE := design/hipnel_nls.toml
-LAYOUTS := build/gds/hipnel_bootsw.gds
+LAYOUTS := build/gds/hipnel_bootsw.gds build/gds/hipnel_nls.gds
 SOURCES := $(wildcard hipnel/*.py)
 VIEWS := cells/hipnel_bootsw.spice cells/hipnel_nls.spice benches/bootstrap.sp benches/standby.sp \
-	lef/hipnel_bootsw.lef lef/hipnel_bootsw.halo.toml
+	lef/hipnel_bootsw.lef lef/hipnel_bootsw.halo.toml lef/hipnel_nls.lef lef/hipnel_nls.halo.toml
 
 .PHONY: all install netlists layout views size refine report hold test test-v1 signoff clean
 
@@ -30,6 +30,10 @@ layout: $(LAYOUTS)
 $(LAYOUTS) &: $(TABLE) $(SOURCES) $(wildcard floorplans/*.toml) $(wildcard templates/magic/*) | install
 	hipnel layout
 
+# One cell's layout alone, over the cells that it places as they are built (a fault that touches the shifter only)
+layout-%: | install
+	hipnel layout --cell $*
+
 # Every generated view is built under build/, and only this target copies it over its committed copy.
 views: netlists layout
 	for view in $(VIEWS); do cp build/$$view $$view; done
@@ -40,8 +44,10 @@ size: install
 	hipnel size
 
 # The stress bench among the rows at the end reads the built standby deck.
-refine: netlists
-	hipnel refine
+refine: netlists layout
+	signoff extract $(CONFIG) hipnel_nls
+	hipnel wiring
+	hipnel refine --start $(TABLE)
 	$(MAKE) views report hold
 
 report: install

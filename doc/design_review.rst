@@ -222,17 +222,21 @@ Cases of the third review
    * - R4
      - Device-table faults that rebuild only the netlists stop being caught once layouts exist.
      - handled
-     - ``mn1_thin_oxide`` rebuilds the netlists and the switch's layout (``make netlists layout``).
-       ``mn6_removed`` and ``pullup_quarter_width`` rebuild the netlists only, because the shifter has no
-       layout yet; their builds must grow with that layout. The table patches are written from the
-       committed files by ``tests/faults/write_patches.py``.
-     - the faults check; ``tests/test_faults.py``.
+     - ``mn1_thin_oxide`` and ``cboost_halved`` change the switch, which the shifter places, so they rebuild
+       the netlists and both layouts (``make netlists layout``). ``mn6_removed`` and ``pullup_quarter_width``
+       change the shifter alone and rebuild the netlists and the shifter's layout over the switch as built
+       (``make netlists layout-hipnel_nls``). ``mn6_removed`` also takes MN6 out of the shifter's floorplan.
+       The table patches are written from the committed files by ``tests/faults/write_patches.py``. Every
+       fault now runs on the extracted shifter.
+     - the faults check of ``.ci/run``, whose step times it prints; ``tests/test_faults.py``.
    * - R5
      - The standby and stress sequences run hundreds of microseconds.
      - handled
      - The standby bench runs eight copies of the shifter in one deck at each corner, with a 500 ns maximum
        step and breakpoints every 10 ns through each fast phase. The stress bench reruns the transient and
-       standby decks with every node saved, and its edges from leaked levels in one more deck.
+       standby decks with every node saved, and its edges from leaked levels in one more deck. On the
+       extracted shifter, with wire resistance, the spec check took 658 s on this machine, against 84 s on
+       the schematic, most of it in the standby and stress benches.
      - ``.ci/run`` step times.
 
 Cases of the layout and sizing review
@@ -390,6 +394,44 @@ Found while building the shifter
      - A refinement that scaled MN6 with MN5 and MP3 took MN6 to 0.5 um for 0.1 pJ and brought the pump's
        hold requirement at ff_hot from above 100 GOhm to 0.50 GOhm.
      - low
-     - MN6 holds OUT at VSS in standby and stays at its first cut, 1 um. MP3 at 1 um still lowers the
-       requirement, to 1.0 GOhm at ff_hot (``design/standby_hold.txt``), which the datasheet must state.
+     - MN6 holds OUT at VSS in standby and stays at its first cut, 1 um. With the sizes refined over the
+       wiring (MP3 at 2.83 um) the requirement is 5.0 GOhm, set at ss_cold (``design/standby_hold.txt``),
+       which the datasheet must state.
      - ``tests/test_standby.py`` (the committed hold report against a fresh run).
+   * - 26
+     - The schematic benches carry no wiring. The first layout of the shifter, extracted with wire
+       resistance, read 8.74 pJ a cycle at tt against the 8 pJ limit (5.69 pJ on the schematic), 5.4 ns of
+       delay at tt (3.2 ns), no sample switching at 1.3 V and 0.355 V of forward bias. Runs of the
+       extracted netlist with parts of it taken out gave the cause: without its resistors it read 8.80 pJ,
+       without its capacitors 5.69 pJ, and without the capacitors of the chain's D1 and D2 alone 7.11 pJ
+       and 3.66 ns, because the chain's weak second inverter sets when N2 falls and so when BOOT is boosted.
+     - high
+     - The placer lines the chain's small devices up on the channel (``align = "channel"``), which took D1
+       and D2 from 6.6 and 5.9 fF to 4.9 and 5.0 fF. ``hipnel wiring`` writes the extracted shifter's
+       wiring per net into ``design/wiring.toml``, and the refinement hangs it on each net as a capacitor to
+       VSS, in the loop and in the benches at its end. Its energy bound is 7 pJ, BOOT is held at Cboost's
+       target of -1.25 V and the 1.3 V delay 2 ns inside the row. After extraction the refined sizes give
+       7.43 pJ (ss_cold), 4.89 ns (delay_to_gnd, ss_cold) and -1.273 V of BOOT, every row met but two.
+     - The spec check of ``signoff run``; ``tests/test_wiring.py``.
+   * - 27
+     - After extraction with the refined sizes, ``junction_forward`` reads 0.361 V at ss_cold (0.322 V at
+       ff_hot) against 0.3 V, at MN2 of a switch during power-up and on the edges from held levels, and 5
+       of the 40 samples at 1.3 V miss the 10 ns (their slower edge 8.69 to 10.87 ns, the loop's 7.79 ns).
+     - high
+     - Not fixed. A search with the chain's two edges as separate variables, the forward bias held at 0.18 V
+       and the 1.3 V delay at 7 ns, stopped after 57 candidate points, had found no point that holds them, and none of its candidates went below
+       0.215 V of forward bias in its loop, so the cause is not the chain's timing alone. That search is not part of the committed refinement.
+     - ``signoff/pending`` (both rows, with their figures).
+   * - 28
+     - COBYQA in this scipy asked for a point past its bounds (``cboost_side`` at 12.34 um of 6 to 12), which
+       stopped the refinement with an error.
+     - low
+     - The search takes each point on the nearest face of the unit cube.
+     - ``hipnel/refine.py`` (``search``).
+   * - 29
+     - From the first cut, the refinement over the wiring found no point that holds every bound in 60 and
+       then 100 candidate points, the nearest missing the 1.3 V delay by 0.5%.
+     - medium
+     - ``make refine`` starts from the committed device table, the previous refinement. From there 79
+       candidate points found one (``design/refinement_report.txt``).
+     - ``design/refinement_report.txt``.

@@ -1,8 +1,9 @@
 import argparse
 import sys
 import tempfile
+from pathlib import Path
 
-from . import ROOT, bootstrap, design, kit, ngspice, refine, sizing, spice, standby
+from . import ROOT, bootstrap, design, kit, ngspice, refine, sizing, spice, standby, wiring
 
 
 def netlist(arguments):
@@ -42,9 +43,22 @@ def hold(arguments):
     print(text, end="")
 
 
+def wired(arguments):
+    path = Path(arguments.extracted)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise wiring.WiringError(f"{path}: {error.strerror}") from None
+    spice.write(wiring.WIRING, wiring.text(wiring.read(text), spice.shown(path)))
+    print(spice.shown(wiring.WIRING))
+
+
 def layout(arguments):
     from . import layout as drawing
-    drawing.build(table=arguments.table)
+    if arguments.cell:
+        drawing.build(arguments.cell, table=arguments.table, subcells=drawing.CELLS.get(arguments.cell, []))
+    else:
+        drawing.build_all(table=arguments.table)
 
 
 def main(argv=None):
@@ -59,7 +73,12 @@ def main(argv=None):
     improved.set_defaults(run=refined)
     built = commands.add_parser("netlist", help="schematics and benches from the device table, under build/")
     built.set_defaults(run=netlist)
-    commands.add_parser("layout", help="Magic layout from the device table").set_defaults(run=layout)
+    drawn = commands.add_parser("layout", help="Magic layouts from the floorplans and the device table")
+    drawn.add_argument("--cell", help="this cell alone, the cells it places being built already")
+    drawn.set_defaults(run=layout)
+    extracted = commands.add_parser("wiring", help="the extracted shifter's wiring, into design/wiring.toml")
+    extracted.add_argument("--extracted", default=wiring.EXTRACTED, help="netlist written by signoff extract")
+    extracted.set_defaults(run=wired)
     told = commands.add_parser("report", help="equation (1) at every corner, with what was read from the kit")
     told.add_argument("--output")
     told.set_defaults(run=report)

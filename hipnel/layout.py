@@ -11,18 +11,16 @@ CELL = "hipnel_bootsw"
 
 
 def plan(cell, table=design.TABLE, floorplans=placer.FLOORPLANS, subcells=None, netlist=None):
-    """The cell's floorplan realised from the device table and the nets of its schematic (rendered from its
-    template unless `netlist` gives the text)."""
+    """The cell's floorplan realised from its schematic, which is rendered from the device table unless `netlist`
+    gives its text."""
     floorplan = placer.load(cell, floorplans)
-    devices, nets = {}, {}
-    if floorplan.get("well") or floorplan.get("capacitor"):
+    if netlist is None:
         try:
-            devices = design.devices(cell, table)
-            text = spice.render(f"{cell}.spice.j2", cell, table) if netlist is None else netlist
+            netlist = spice.schematics(table)
         except design.DesignError as error:
             raise LayoutError(str(error)) from None
-        nets = placer.connections(text, cell)
-    return placer.realise(floorplan, devices, nets, table, subcells)
+    schematic = placer.connections(netlist, cell)
+    return placer.realise(floorplan, schematic, table, subcells)
 
 
 # MAGIC RUN
@@ -277,15 +275,24 @@ def build(cell=CELL, table=design.TABLE, out=ROOT / "build", floorplans=placer.F
     return files
 
 
+# Each cell after the cells that it places
+CELLS = {"hipnel_bootsw": [], "hipnel_nls": ["hipnel_bootsw"]}
+
+
+def build_all(table=design.TABLE, out=ROOT / "build"):
+    return {cell: build(cell, table, out, subcells=subcells) for cell, subcells in CELLS.items()}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
-        files = build(*argv[:1])
+        built = build_all(*argv[:1])
     except LayoutError as error:
         print(f"hipnel.layout: {error}", file=sys.stderr)
         return 1
-    for path in files.values():
-        print(path)
+    for files in built.values():
+        for path in files.values():
+            print(path)
     return 0
 
 

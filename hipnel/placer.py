@@ -54,6 +54,18 @@ def minimum_island(devices):
 
 
 # FLOORPLAN DATA
+KEYS = {"cell": (),
+        "well": ("name", "kind", "net", "ring", "tap", "pwell", "devices", "channel", "x", "y", "right_of", "gap",
+                 "above", "lift", "faces", "margin", "tie", "joins", "align", "on_axis"),
+        "channel": ("name", "above", "tracks", "gap"),
+        "capacitor": ("device", "channel", "stack", "bottom", "margin"),
+        "instance": ("name", "cell", "orientation", "x", "y", "right_of", "gap", "above", "rise"),
+        "drop": ("instance", "pin", "channel", "offset"),
+        "axis": (),
+        "equal": ("nets", "tolerance"),
+        "pin": ("net", "edge", "on", "use", "direction")}
+
+
 def load(cell, folder=FLOORPLANS):
     path = Path(folder) / f"{cell}.toml"
     try:
@@ -62,30 +74,74 @@ def load(cell, folder=FLOORPLANS):
         raise LayoutError(str(error)) from None
     if data.get("cell") != cell:
         raise LayoutError(f"{path}: names cell {data.get('cell')!r}, not {cell}")
+    unknown = [key for key in data if key not in KEYS]
+    for key, allowed in KEYS.items():
+        entries = data.get(key, [])
+        for entry in entries if isinstance(entries, list) else [entries]:
+            if isinstance(entry, dict):
+                unknown += [f"{key}.{name}" for name in entry if name not in allowed]
+    if unknown:
+        raise LayoutError(f"{path}: unknown {', '.join(unknown)}")
     return data
 
 
+KIT_PREFIX = "sky130_fd_pr__"
+
+
+@dataclasses.dataclass
+class Schematic:
+    """What the placer reads of a cell's schematic: each device with its size and the nets of its terminals (d, g,
+    s, b of a transistor, top and bottom of a capacitor), and each subcell instance with its nets by port."""
+
+    devices: dict  # name: design.Device
+    nets: dict  # device name: {terminal: net}
+    instances: dict  # name: (cell, {port: net})
+
+
 def connections(netlist, cell):
-    """The nets of each device of `cell` in its schematic, by device name: d, g, s, b for a transistor and the
-    top and bottom plate for a capacitor."""
-    found, inside = {}, False
+    """The schematic of `cell` in a netlist that also holds the subcircuits it instantiates."""
+    ports, lines, inside = {}, {}, None
     for line in netlist.splitlines():
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("*"):
             continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            inside = words[1]
+            ports[inside] = words[2:]
+            lines[inside] = []
         elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0] in "Xx":
-            nets = [word for word in words[1:] if "=" not in word][:-1]
-            roles = ("d", "g", "s", "b") if len(nets) == 4 else ("top", "bottom")
-            if len(nets) != len(roles):
-                raise LayoutError(f"{cell}: cannot read the nets of {line.strip()!r}")
-            found[words[0][1:].lower()] = dict(zip(roles, nets))
-    if not found:
+            inside = None
+        elif inside:
+            lines[inside].append(line.strip())
+    if cell not in lines:
+        raise LayoutError(f"the schematic has no subcircuit {cell}")
+    devices, nets, instances = {}, {}, {}
+    for line in lines[cell]:
+        words = line.split()
+        if words[0][0] not in "Xx":
+            raise LayoutError(f"{cell}: cannot read {line!r}, only subcircuit instances are drawn")
+        name = words[0][1:].lower()
+        terminals = [word for word in words[1:] if "=" not in word]
+        parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        kind = terminals.pop() if terminals else ""
+        if kind in ports:
+            if len(terminals) != len(ports[kind]):
+                raise LayoutError(f"{cell}: {name} gives {len(terminals)} nets to the {len(ports[kind])} ports of "
+                                  f"{kind}")
+            instances[name] = (kind, dict(zip(ports[kind], terminals)))
+            continue
+        roles = ("d", "g", "s", "b") if len(terminals) == 4 else ("top", "bottom")
+        if not kind.startswith(KIT_PREFIX) or len(terminals) != len(roles):
+            raise LayoutError(f"{cell}: cannot read the nets of {line!r}")
+        try:
+            devices[name] = design.Device(name, kind[len(KIT_PREFIX):], float(parameters["w"]),
+                                          float(parameters["l"]), int(parameters.get("nf", 1)))
+        except (KeyError, ValueError) as error:
+            raise LayoutError(f"{cell}: cannot read the size of {line!r}: {error!r}") from None
+        nets[name] = dict(zip(roles, terminals))
+    if not devices and not instances:
         raise LayoutError(f"the schematic has no devices of {cell}")
-    return found
+    return Schematic(devices, nets, instances)
 
 
 @dataclasses.dataclass
@@ -163,6 +219,9 @@ class Channel:
     y0: float
     y1: float
     vias: dict = dataclasses.field(default_factory=dict)  # net: [x]
+    risers: dict = dataclasses.field(default_factory=dict)  # net: [(x, length)] from terminals
+    drops: dict = dataclasses.field(default_factory=dict)  # net: length of the drops from instance pins
+    drop_x: dict = dataclasses.field(default_factory=dict)  # net: [x]
 
 
 @dataclasses.dataclass
@@ -175,6 +234,7 @@ class Plan:
     pins: dict  # net: (layer, Rect)
     mos: dict
     instances: dict  # instance: {net: [(layer, Rect)]}, each subcell's pins where this cell puts them
+    lengths: dict  # net: route length (um) of each net that the floorplan asks to be routed alike
     capm: Rect = None
 
 
@@ -186,21 +246,25 @@ def entries(data, key):
 
 
 class Placer:
-    def __init__(self, floorplan, devices, nets, table, subcells=None):
+    def __init__(self, floorplan, schematic, table, subcells=None):
         self.data = floorplan
         self.cell = floorplan.get("cell", "?")
-        self.devices = devices
-        self.nets = nets
+        self.devices = schematic.devices
+        self.nets = schematic.nets
+        self.schematic = schematic
         self.table = table
         self.subcells = subcells or {}
         self.draw = Drawing()
         self.well_data = entries(floorplan, "well")
         self.channel_data = entries(floorplan, "channel")
+        self.instance_data = entries(floorplan, "instance")
         self.wells = {}
         self.channels = {}
         self.mos = {}
         self.uses = {}  # instance name: (Subcell, orientation, x, y)
         self.instance_pins = {}
+        self.lengths = {}  # net: route length of an equal-length group
+        self.columns = []  # the drops' metal3
         self.reach = {}  # (channel, net): x that a track must reach besides its vias
 
     def fail(self, message):
@@ -218,15 +282,13 @@ class Placer:
             placed.setdefault(capacitor, []).append("the capacitor")
         for name, where in placed.items():
             if name not in self.devices:
-                self.fail(f"the floorplan places {name}, which the device table lacks")
+                self.fail(f"the floorplan places {name}, which the schematic lacks")
             if len(where) > 1:
                 self.fail(f"{name} is placed twice, in {' and '.join(where)}")
         missing = [name for name in self.devices if name not in placed]
         if missing:
             self.fail(f"device {', '.join(missing)} has no well in the floorplan")
         for device in self.devices.values():
-            if device.name not in self.nets:
-                self.fail(f"the schematic has no device {device.name}")
             check_device(device)
         if capacitor and self.devices[capacitor].model != "cap_mim_m3_1":
             self.fail(f"{capacitor} is a {self.devices[capacitor].model}; the floorplan draws a cap_mim_m3_1")
@@ -269,7 +331,12 @@ class Placer:
         well = Well(name, kind, entry["net"], entry, [device for device, _ in row], entry.get("channel", ""),
                     self.channel_side(entry))
         self.lay_out(well, row)
-        if "x" in entry:
+        if entry.get("on_axis"):
+            device = next((device for device in well.mos if device.name == entry["on_axis"]), None)
+            if device is None:
+                self.fail(f"well {name} puts {entry['on_axis']} on the axis, and holds no such device")
+            dx = self.axis() - device.x
+        elif "x" in entry:
             dx = float(entry["x"])
         elif entry.get("right_of"):
             dx = self.well(entry["right_of"], f"well {name}").box.x1 + float(entry.get("gap", 0.0))
@@ -279,7 +346,7 @@ class Placer:
             dy = float(entry["y"]) - well.box.y0
         elif entry.get("above"):
             channel = self.channel(entry["above"], f"well {name}")
-            dy = channel.y1 - well.metal[0]
+            dy = channel.y1 - well.metal[0] + float(entry.get("lift", 0.0))
         else:
             dy = -well.box.y0
         well.shift(dx, dy)
@@ -308,7 +375,15 @@ class Placer:
             device.top, device.bottom = side > 0, side < 0
             device.guard = kind == "nwell5"
             device.polycov = 50 if device.l >= 0.5 and kind != "island" else 100
-            device.y = snap(side * device.finger_w / 2)
+        # the diffusion edges away from the channel line up on y = 0, or with align = "channel" the edges that face
+        # it, which shortens the small devices' risers
+        tallest = max(device.finger_w for device, _ in row)
+        align = well.data.get("align", "tap")
+        if align not in ("tap", "channel"):
+            self.fail(f"well {well.name}: align {align!r} is neither tap nor channel")
+        for device, _ in row:
+            offset = tallest - device.finger_w if align == "channel" else 0.0
+            device.y = snap(side * (device.finger_w / 2 + offset))
         margin_left, margin_right = (float(value) for value in well.data.get("margin", (0.3, 0.3)))
         ends = {"island": RING, "nwell": PFET_NWELL_ENCLOSURE}
         x = ends.get(kind, 0.0) + margin_left
@@ -346,14 +421,12 @@ class Placer:
         try:
             if size == "table":
                 pwell_w, pwell_h = design.island(self.cell, self.table)
+            elif size == "fit":
+                pwell_w = pwell_h = None
             else:
                 pwell_w, pwell_h = (float(value) for value in size)
         except (design.DesignError, KeyError, TypeError, ValueError) as error:
             self.fail(f"island {well.name}: {error}")
-        for value in (pwell_w, pwell_h):
-            if not 0 < value < 100:
-                self.fail(f"island {well.name}: size {value} um is not a size the layout can draw")
-        pwell_w, pwell_h = snap(pwell_w), snap(pwell_h)
         first, last = well.mos[0], well.mos[-1]
         clear_tap = DIFF_TO_TAP + TAP + PTAP_TO_NWELL
         gate = POLY_CONTACT_TO_PTAP + TAP + PTAP_TO_NWELL
@@ -369,6 +442,12 @@ class Placer:
         left = first.x - first.diff_half_length - clear(first)
         right = last.x + last.diff_half_length + clear(last)
         needed_w, needed_h = snap(right - left), snap(high - low)
+        if pwell_w is None:
+            pwell_w, pwell_h = needed_w, needed_h
+        for value in (pwell_w, pwell_h):
+            if not 0 < value < 100:
+                self.fail(f"island {well.name}: size {value} um is not a size the layout can draw")
+        pwell_w, pwell_h = snap(pwell_w), snap(pwell_h)
         if pwell_w + 1e-9 < needed_w or pwell_h + 1e-9 < needed_h:
             self.fail(f"island {well.name}: p-well {pwell_w:g} x {pwell_h:g} um is too small for "
                       f"{', '.join(device.name for device in well.mos)} and the p-tap ring, which need "
@@ -522,6 +601,7 @@ class Placer:
         self.draw.paint("metal1", Rect(x - M1_WIDTH / 2, min(y_from, y), x + M1_WIDTH / 2, max(y_from, y)), net)
         self.draw.via1(x, y, net)
         channel.vias.setdefault(net, []).append(x)
+        channel.risers.setdefault(net, []).append((x, abs(y - y_from)))
         for ring_net, ring in well.rings:
             if ring_net == net and ring.x0 + TAP < x < ring.x1 - TAP:
                 self.draw.mcon(x, ring.cy, net)
@@ -626,16 +706,115 @@ class Placer:
             orientation = entry.get("orientation", "N")
             if orientation not in ORIENTATIONS:
                 self.fail(f"instance {name}: orientation {orientation!r} is not one of {', '.join(ORIENTATIONS)}")
-            x, y = float(entry.get("x", 0.0)), float(entry.get("y", 0.0))
+            x, y = self.instance_corner(entry, subcell)
             self.uses[name] = (subcell, orientation, x, y)
             origin = transform(Rect(0, 0, 0, 0), subcell, orientation, x, y)
             self.draw.use(name, cell, origin.x0, origin.y0, MAGIC_ORIENTATIONS[orientation])
+            if name not in self.schematic.instances:
+                self.fail(f"instance {name} is not in the schematic")
+            kind, ports = self.schematic.instances[name]
+            if kind != cell:
+                self.fail(f"instance {name} is a {cell} in the floorplan and a {kind} in the schematic")
             pins = {net: [(layer, transform(rect, subcell, orientation, x, y)) for layer, rect in shapes]
                     for net, shapes in subcell.pins.items()}
             self.instance_pins[name] = pins
-            for net, shapes in pins.items():
+            for port, shapes in pins.items():
                 for layer, rect in shapes:
-                    self.draw.metal(layer, rect, f"{name}/{net}")
+                    self.draw.metal(layer, rect, ports.get(port, f"{name}/{port}"))
+        missing = [name for name in self.schematic.instances if name not in self.uses]
+        if missing:
+            self.fail(f"instance {', '.join(missing)} of the schematic has no place in the floorplan")
+
+    def instance_subcell(self, entry):
+        if entry.get("cell") not in self.subcells:
+            self.fail(f"instance {entry.get('name')}: no built cell {entry.get('cell')}")
+        return self.subcells[entry["cell"]]
+
+    def instance_x(self, entry, asked=()):
+        """An instance's left edge: given, or right of another instance by a gap."""
+        other = entry.get("right_of")
+        if not other:
+            return snap(float(entry.get("x", 0.0)))
+        if other not in self.instance_data or other in asked:
+            self.fail(f"instance {entry.get('name')} is right of {other}, which is no instance placed apart from it")
+        before = self.instance_data[other]
+        return snap(self.instance_x(before, (*asked, entry.get("name"))) + self.instance_subcell(before).width
+                    + float(entry.get("gap", 0.0)))
+
+    def instance_corner(self, entry, subcell):
+        """An instance's lower left corner; its bottom is given, or lies a rise above a well."""
+        if entry.get("above"):
+            y = self.well(entry["above"], f"instance {entry.get('name')}").box.y1 + float(entry.get("rise", 0.0))
+        else:
+            y = float(entry.get("y", 0.0))
+        return self.instance_x(entry), snap(y)
+
+    def axis(self):
+        """The line halfway between the two instances that the floorplan names as its axis."""
+        names = self.data.get("axis", [])
+        if len(names) != 2 or not all(name in self.instance_data for name in names):
+            self.fail(f"the axis {names!r} does not name two instances")
+        spans = sorted((self.instance_x(self.instance_data[name]),
+                        self.instance_x(self.instance_data[name]) + self.instance_subcell(self.instance_data[name]).width)
+                       for name in names)
+        return snap((spans[0][1] + spans[1][0]) / 2)
+
+    def drops(self):
+        """Each routed pin of an instance: out of the instance on its own layer to x, then on metal3 to its net's
+        track, which reaches x."""
+        for entry in self.data.get("drop", []):
+            name, pin = entry.get("instance"), entry.get("pin")
+            if name not in self.uses or pin not in self.instance_pins[name]:
+                self.fail(f"drop from {name}.{pin}: no such instance pin")
+            net = self.schematic.instances[name][1].get(pin)
+            channel = self.channel(entry.get("channel"), f"the drop from {name}.{pin}")
+            if net not in channel.tracks:
+                self.fail(f"the drop from {name}.{pin} is on net {net}, which has no track in channel {channel.name}")
+            offset = float(entry.get("offset", 0.0))
+            box = self.placed(name)[1]
+            layer, rect = self.instance_pins[name][pin][0]
+            if offset <= 0:
+                self.fail(f"the drop from {name}.{pin} at {offset:g} um does not lead away from the pin's edge")
+            if abs(rect.x1 - box.x1) < 1e-6:
+                start, x = rect.x1, snap(rect.x1 + offset)
+            elif abs(rect.x0 - box.x0) < 1e-6:
+                start, x = rect.x0, snap(rect.x0 - offset)
+            else:
+                self.fail(f"the drop from {name}.{pin}: the pin is on neither side edge of the instance")
+            y, track = snap(rect.cy), channel.tracks[net]
+            half = (rect.y1 - rect.y0) / 2
+            self.draw.paint(layer, Rect(min(start, x), y - half, max(start, x), y + half), net)
+            if layer == "metal1":
+                self.draw.via1(x, y, net, metal1="x")
+            self.draw.via2(x, y, net)
+            self.draw.paint("metal3", Rect(x - 0.15, min(y, track), x + 0.15, max(y, track)), net)
+            self.draw.via2(x, track, net)
+            self.reach.setdefault((channel.name, net), []).append(x)
+            channel.drops[net] = channel.drops.get(net, 0.0) + abs(x - start) + abs(y - track)
+            channel.drop_x.setdefault(net, []).append(x)
+            column = Rect(x - 0.19, min(y, track) - 0.165, x + 0.19, max(y, track) + 0.165)  # with the via landings
+            for other in self.uses:
+                if column.overlaps(self.placed(other)[1]):
+                    self.fail(f"the drop from {name}.{pin} crosses instance {other}")
+            self.columns.append(column)
+
+    def check_lengths(self):
+        """Nets that the floorplan asks to be routed alike, from each drop along the track to the terminals' risers
+        and up or down them, equal within its tolerance."""
+        for entry in self.data.get("equal", []):
+            nets, tolerance = entry.get("nets", []), float(entry.get("tolerance", 0.0))
+            lengths = {}
+            for net in nets:
+                channel = next((c for c in self.channels.values() if net in c.drops), None)
+                if channel is None:
+                    self.fail(f"net {net} of an equal-length group has no drop")
+                xs = channel.drop_x[net]
+                lengths[net] = channel.drops[net] + sum(min(abs(x - drop) for drop in xs) + rise
+                                                        for x, rise in channel.risers.get(net, []))
+            if max(lengths.values()) - min(lengths.values()) > tolerance + 1e-9:
+                self.fail("routes that must be equal differ: " + ", ".join(f"{net} {length:.3f} um"
+                                                                            for net, length in lengths.items()))
+            self.lengths.update(lengths)
 
     def placed(self, name):
         """An instance's halo shapes and outline, in this cell."""
@@ -724,10 +903,12 @@ class Placer:
         cap = self.capacitor()
         self.instances()
         self.check_halos()
+        self.drops()
+        self.check_lengths()
         shapes = [well.box for well in self.wells.values()]
         shapes += [Rect(min(xs), channel.tracks[net] - 0.2, max(xs), channel.tracks[net] + 0.2)
                    for channel in self.channels.values() for net, xs in channel.vias.items()]
-        shapes += [self.placed(name)[1] for name in self.uses]
+        shapes += [self.placed(name)[1] for name in self.uses] + self.columns
         if cap:
             shapes.append(cap[1])
         outline = Rect.cover(shapes)
@@ -741,9 +922,9 @@ class Placer:
         if problems:
             self.fail("wires too close: " + "; ".join(problems[:6]))
         return Plan(self.draw, snap(outline.x1), snap(outline.y1), self.wells, self.channels, pins, self.mos,
-                    self.instance_pins, cap[0] if cap else None)
+                    self.instance_pins, self.lengths, cap[0] if cap else None)
 
 
-def realise(floorplan, devices, nets, table, subcells=None):
+def realise(floorplan, schematic, table, subcells=None):
     """Every shape of the cell that the floorplan describes, in um, its lower left corner on the origin."""
-    return Placer(floorplan, devices, nets, table, subcells).realise()
+    return Placer(floorplan, schematic, table, subcells).realise()

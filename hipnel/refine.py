@@ -16,10 +16,10 @@ from pathlib import Path
 import numpy
 import scipy.optimize
 
-from . import ROOT, bootstrap, design, kit, measure, ngspice, operating, sizing, spice, stress
+from . import ROOT, bootstrap, design, kit, measure, ngspice, operating, sizing, spice, stress, wiring
 
 CELL = design.SHIFTER
-BUDGET = 60                 # candidate points, at most
+BUDGET = 100                # candidate points, at most
 GRID = 0.01                 # um, the grid of every drawn size
 REPORT = ROOT / "design" / "refinement_report.txt"
 CONFIG = ROOT / "signoff" / "hipnel.toml"
@@ -27,7 +27,9 @@ TRANSIENT = ROOT / "benches" / "transient.sp"
 
 # DESIGN MARGINS (architecture, section "Sizing") AND THE POINTS OF THE LOOP
 DELAY_NS = 5.0
-ENERGY_PJ = 6.0
+# The loop's benches carry the extracted wiring as capacitance to VSS, which gives 0.64 pJ less than the extracted
+# shifter at tt (7.80 against 8.44 pJ for the sizes of the first layout); the bound keeps 1 pJ below the row's limit.
+ENERGY_PJ = 7.0
 STATIC_NA = 20.0
 PEAK_5V0_V = 5.2
 LOW_VDD = 1.3               # the 1.3 V point of low_vdd_switching, at its corner
@@ -39,15 +41,19 @@ LAST_RADIUS = 0.005
 NO_EDGE_NS = 50.0           # the transient bench's half-period: the delay of an OUT edge that never comes
 SAMPLES = 40                # low_vdd_switching's mismatch samples, seeds 1 to 40
 LOW_VDD_ROW = "low_vdd_switching"
-# The extracted switch holds BOOT's low level about 0.09 V above its schematic (-1.344 V against -1.252 V at ss_cold,
-# signoff run of the first cut), so the loop holds the schematic's level that far and a little more below Cboost's
-# target of -1.25 V.
-BOOT_WIRING_V = 0.10
+# The extracted switch held BOOT's low level about 0.09 V above its schematic (-1.344 V against -1.252 V at ss_cold,
+# signoff run of the first cut). The loop now carries the extracted wiring of N1, N2 and the chain, so it holds
+# BOOT at Cboost's target of -1.25 V, 0.10 V inside the row's limit. With 0.05 V more, no point held this bound,
+# the forward bias and the 1.3 V delay together (two searches of 60 and 100 points).
+BOOT_WIRING_V = 0.0
 # The stress bench starts each edge from BOOT and N1 at leaked levels as well, which forward-biases the junctions
 # further than the loop's transient does: 0.271 V against 0.229 V at ss_cold for the first cut, and 0.322 V against
 # 0.300 V at ff_hot for the first search without this margin. The loop holds its forward bias this far inside the
 # row's limit.
 FORWARD_MARGIN_V = 0.05
+# With the wiring in the loop, a point at 8.5 ns at 1.3 V (ss_cold) had samples 1 and 32 of the 40 past the 10 ns of
+# the row, so the loop holds the slower edge this far inside it.
+LOW_VDD_MARGIN_NS = 2.0
 
 
 class RefineError(Exception):
@@ -213,7 +219,8 @@ def bounds(limits=kit.LIMITS):
         Bound("boot_low_v", "max", bootstrap.TARGET_V1 - BOOT_WIRING_V, "Cboost's target less the wiring's shift"),
         Bound("switched", "min", 1, "rows out_vnn_level and out_gnd_level", flag=True),
         Bound("low_vdd_switched", "min", 1, f"row {LOW_VDD_ROW}", low_corners, flag=True),
-        Bound("low_vdd_delay_ns", "max", measure.SWITCH_TIME * 1e9, f"row {LOW_VDD_ROW}", low_corners),
+        Bound("low_vdd_delay_ns", "max", measure.SWITCH_TIME * 1e9 - LOW_VDD_MARGIN_NS,
+              f"row {LOW_VDD_ROW}, less the spread of its samples", low_corners),
     )
 
 
@@ -273,11 +280,12 @@ class Worker:
     circuit with every size and IN's timing as a parameter. Each candidate moves the sizes with alterparam and reset
     and runs the transient bench, the settling run of the static bench and, where asked, the low supply point."""
 
-    def __init__(self, corner, folder, cells, table=design.TABLE):
+    def __init__(self, corner, folder, cells, table=design.TABLE, wired=None):
         self.corner = corner
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         netlist, self.values = spice.parametric(cells, table)
+        netlist = wiring.annotate(netlist, wired or {})
         load = spice.load_line(pullup=spice.standing(cells)[CELL]["pullup"])
         copy = bootstrap_copy(spice.render("bootstrap.sp.j2", bootstrap.CELL, table, devices=cells[bootstrap.CELL],
                                            load_line=load))
@@ -462,7 +470,9 @@ def search(evaluate, cells, budget, corners, bounds_, objective_corner="tt", var
         return values
 
     def point(unit):
-        values = values_of(unit)
+        # COBYQA in this scipy can ask for a point past the bounds (cboost_side at 12.34 of 6 to 12 was seen), so the
+        # point is taken on the nearest face of the unit cube
+        values = values_of(numpy.clip(numpy.asarray(unit, dtype=float), 0.0, 1.0))
         moved = sized(values, cells, variables)
         key = tuple((cell, name, device.w, device.l) for cell in sorted(moved) for name, device in moved[cell].items())
         if key not in seen:
@@ -548,7 +558,7 @@ def script(command, corner, folder, vdd, seed=0):
     return ngspice.figures(done.stdout)
 
 
-def run_bench(bench, corner, folder, table_text, vdd=None, seed=None):
+def run_bench(bench, corner, folder, table_text, vdd=None, seed=None, wired=None):
     """One bench of the configuration at one corner, in its own folder, on the netlist and the generated decks
     written from the given device table: its deck with the kit's header and the netlist, then its post script, or
     its command. Returns every figure printed."""
@@ -559,7 +569,8 @@ def run_bench(bench, corner, folder, table_text, vdd=None, seed=None):
     table.write_text(table_text)
     views = spice.views(table)
     (folder / "header.spice").write_text(ngspice.header(corner, vdd=vdd, seed=seed))
-    (folder / "cells.spice").write_text("".join(views[f"build/cells/{cell}.spice"] for cell in spice.CELLS))
+    cells = "".join(views[f"build/cells/{cell}.spice"] for cell in spice.CELLS)
+    (folder / "cells.spice").write_text(wiring.annotate(cells, wired or {}))
     if "command" in bench:
         return script(bench["command"], corner, folder, vdd, seed or 0)
     text = views.get(bench["deck"]) or (ROOT / bench["deck"]).read_text()
@@ -576,13 +587,13 @@ def row_figure(row):
     return bench, name
 
 
-def end_rows(table_text, corner, folder, config=CONFIG, limits=kit.LIMITS):
+def end_rows(table_text, corner, folder, config=CONFIG, limits=kit.LIMITS, wired=None):
     """Every row of END_ROWS at one corner: {row: (value, limit, sense, held)}."""
     found, configured, judged = rows(limits), benches(config), {}
     for bench_name, names in END_ROWS.items():
         if bench_name not in configured:
             raise RefineError(f"{config}: no bench {bench_name}")
-        figures = run_bench(configured[bench_name], corner, Path(folder) / bench_name, table_text)
+        figures = run_bench(configured[bench_name], corner, Path(folder) / bench_name, table_text, wired=wired)
         for name in names:
             row = found.get(name)
             if row is None:
@@ -596,13 +607,14 @@ def end_rows(table_text, corner, folder, config=CONFIG, limits=kit.LIMITS):
     return judged
 
 
-def samples(table_text, corner, folder, workers, config=CONFIG, limits=kit.LIMITS):
+def samples(table_text, corner, folder, workers, config=CONFIG, limits=kit.LIMITS, wired=None):
     """low_vdd_switching over its mismatch samples (seeds 1 to SAMPLES) at 1.3 V: {seed: figures}."""
     bench = benches(config)["transient"]
     row = rows(limits)[LOW_VDD_ROW]
     vdd, count = float(row["at"]["vdd"]), int(row["samples"])
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        runs = {seed: pool.submit(run_bench, bench, corner, Path(folder) / f"sample_{seed}", table_text, vdd, seed)
+        runs = {seed: pool.submit(run_bench, bench, corner, Path(folder) / f"sample_{seed}", table_text, vdd, seed,
+                                  wired)
                 for seed in range(1, count + 1)}
         return {seed: run.result() for seed, run in runs.items()}
 
@@ -621,6 +633,7 @@ class Outcome:
     seconds: float
     budget: int
     benches: int = 0        # bench runs at the end, each a batch ngspice or a bench script of several
+    wiring: Path = wiring.WIRING
 
 
 def corners_named(names, limits=kit.LIMITS):
@@ -628,7 +641,7 @@ def corners_named(names, limits=kit.LIMITS):
 
 
 def refine(start_table=design.FIRST_CUT, output=design.TABLE, report=REPORT, budget=BUDGET, corner_names=None,
-           folder=ROOT / "build" / "refine", finish=True, log=print, workers=None):
+           folder=ROOT / "build" / "refine", finish=True, log=print, workers=None, wiring_file=wiring.WIRING):
     """The search from the start table's sizes, then, with finish, the rows at the end at each corner and the mismatch
     samples; writes the device table and the report only when every row holds. Returns the Outcome."""
     began = time.monotonic()
@@ -637,6 +650,7 @@ def refine(start_table=design.FIRST_CUT, output=design.TABLE, report=REPORT, bud
     found_bounds = bounds()
     cells = cells_of(start_table)
     starts(cells)   # a start outside the bounds fails here, before any ngspice starts
+    wired = wiring.load(wiring_file)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kept = open(folder / "candidates.txt", "w")
@@ -651,7 +665,7 @@ def refine(start_table=design.FIRST_CUT, output=design.TABLE, report=REPORT, bud
     low_corners = next(bound.corners for bound in found_bounds if bound.figure == "low_vdd_switched")
     loop = []
     try:
-        loop += [Worker(corner, folder / corner.name, cells, start_table) for corner in corners]
+        loop += [Worker(corner, folder / corner.name, cells, start_table, wired) for corner in corners]
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(loop)) as pool:
             def evaluate(moved):
                 runs = {worker.corner.name: pool.submit(worker.evaluate, moved, worker.corner.name in low_corners)
@@ -677,7 +691,7 @@ def refine(start_table=design.FIRST_CUT, output=design.TABLE, report=REPORT, bud
             worker.close()
         kept.close()
     outcome = Outcome(candidates, chosen, candidates[0], {}, {}, supplies, sum(w.runs for w in loop),
-                      sum(w.loads for w in loop), 0.0, budget)
+                      sum(w.loads for w in loop), 0.0, budget, wiring=Path(wiring_file))
     if not finish:
         outcome.seconds = time.monotonic() - began
         return outcome
@@ -685,7 +699,7 @@ def refine(start_table=design.FIRST_CUT, output=design.TABLE, report=REPORT, bud
         f"Generated by `hipnel refine` (hipnel/refine.py) from {spice.shown(start_table)}. Edit those, not this file.",
         chosen.cells, design.islands(start_table))
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
-        judged = {corner.name: pool.submit(end_rows, text, corner, folder / corner.name / "end")
+        judged = {corner.name: pool.submit(end_rows, text, corner, folder / corner.name / "end", wired=wired)
                   for corner in corners}
         outcome.rows = {name: run.result() for name, run in judged.items()}
     missed = [f"{row} at {corner} ({value:.4g} against {sense} {bound:g})" for corner, found in outcome.rows.items()
@@ -694,7 +708,7 @@ def refine(start_table=design.FIRST_CUT, output=design.TABLE, report=REPORT, bud
         raise RefineError(f"the chosen sizes (candidate {chosen.number}) miss " + "; ".join(missed))
     low_corner = kit.corner(low_corners[0])
     outcome.samples = samples(text, low_corner, folder / low_corner.name / "samples",
-                              workers or os.cpu_count() or 1)
+                              workers or os.cpu_count() or 1, wired=wired)
     failed = [seed for seed, figures in outcome.samples.items() if figures.get("switched") != 1]
     if failed:
         raise RefineError(f"the chosen sizes miss {LOW_VDD_ROW} in the samples of seeds {failed}")
@@ -718,7 +732,9 @@ def report_text(outcome, start_table, found_bounds):
              f"ngspice: one process per corner ({outcome.loads} loads of the deck) ran {outcome.runs} transients, those "
              f"of the loop and of the supplies; then {outcome.benches} bench runs, the rows at the end at each corner "
              f"and the mismatch samples, each a batch ngspice or a bench script that runs several.",
-             f"Wall time on this machine: {outcome.seconds:.0f} s.", "",
+             f"Wall time on this machine: {outcome.seconds:.0f} s.",
+             f"Every bench of the loop and of the end carried the wiring of {spice.shown(outcome.wiring)}, each net's "
+             f"capacitance to VSS.", "",
              "VARIABLES", f"{'name':<16} {'low':>6} {'high':>6} {'start':>8} {'end':>8}  about"]
     for variable in VARIABLES:
         lines.append(f"{variable.name:<16} {variable.low:>6g} {variable.high:>6g} {start.values[variable.name]:>8.4f} "

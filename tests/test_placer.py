@@ -3,7 +3,7 @@ import subprocess
 
 import pytest
 
-from hipnel import ROOT, design, layout, placer
+from hipnel import ROOT, design, layout, placer, spice
 from hipnel.geometry import LayoutError, Rect
 
 CELL = "hipnel_bootsw"
@@ -90,6 +90,8 @@ def test_net_without_a_track_fails(tmp_path):
     ('right_of = "island"', 'right_of = "nowhere"', "names no well nowhere"),
     ('edge = "right"', 'edge = "top"', "pin vss: edge 'top' is neither left nor right"),
     ('kind = "substrate"', 'kind = "pwell"', "well nmos is of kind 'pwell'"),
+    ('align = "channel"\n\n# ONE', 'align = "channel"\nspacing = 2\n\n# ONE', "unknown well.spacing"),
+    ('cell = "hipnel_bootsw"', 'cell = "hipnel_bootsw"\nrows = 2', "unknown rows"),
 ])
 def test_garbled_floorplan_fails(tmp_path, old, new, says):
     with pytest.raises(LayoutError, match=says):
@@ -107,7 +109,7 @@ def test_unreadable_schematic_line_fails():
 
 
 def test_schematic_without_the_cell_fails():
-    with pytest.raises(LayoutError, match="the schematic has no devices of sw"):
+    with pytest.raises(LayoutError, match="the schematic has no subcircuit sw"):
         placer.connections(".subckt other a b\nXM1 a b a b sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n", "sw")
 
 
@@ -160,6 +162,10 @@ def facing_gap(cell):
     return max(2 * sides["right"] - placer.HALO_SPACING[layer] for layer, sides in halo.items())
 
 
+def pair_netlist():
+    return spice.schematics() + (CASES / "mirror_pair.spice").read_text()
+
+
 def pair(tmp_path, cell, gap):
     text = (CASES / "floorplans" / "mirror_pair.toml").read_text().replace("x = 20\n", f"x = {cell.width + gap:.3f}\n")
     folder = tmp_path / "floorplans"
@@ -175,9 +181,9 @@ def test_instance_inside_another_halo_fails(tmp_path, switch, short, fails):
     folder = pair(tmp_path, cell, facing_gap(cell) - short)
     if fails:
         with pytest.raises(LayoutError, match="instance left lies within the halo of instance right: its nwell"):
-            layout.plan("mirror_pair", floorplans=folder, subcells={CELL: cell})
+            layout.plan("mirror_pair", floorplans=folder, subcells={CELL: cell}, netlist=pair_netlist())
     else:
-        layout.plan("mirror_pair", floorplans=folder, subcells={CELL: cell})
+        layout.plan("mirror_pair", floorplans=folder, subcells={CELL: cell}, netlist=pair_netlist())
 
 
 @pytest.mark.magic
@@ -186,8 +192,8 @@ def test_mirrored_instance_pins_land_where_the_mirror_puts_them(tmp_path, switch
     build = tmp_path / "build"
     shutil.copytree(out, build)
     folder = pair(tmp_path, cell, 5.0)
-    layout.build("mirror_pair", out=build, floorplans=folder, subcells=[CELL])
-    plan = layout.plan("mirror_pair", floorplans=folder, subcells={CELL: cell})
+    layout.build("mirror_pair", out=build, floorplans=folder, subcells=[CELL], netlist=pair_netlist())
+    plan = layout.plan("mirror_pair", floorplans=folder, subcells={CELL: cell}, netlist=pair_netlist())
     x = cell.width + 5.0
     # IN is on the switch's left edge, so the mirror puts it on the right edge of the second instance
     (layer, rect), = plan.instances["right"]["in"]
@@ -203,7 +209,7 @@ def test_unknown_orientation_fails(tmp_path):
     (folder / "mirror_pair.toml").write_text(
         (CASES / "floorplans" / "mirror_pair.toml").read_text().replace('"FN"', '"R90"'))
     with pytest.raises(LayoutError, match="instance right: orientation 'R90'"):
-        layout.plan("mirror_pair", floorplans=folder, subcells={CELL: cell})
+        layout.plan("mirror_pair", floorplans=folder, subcells={CELL: cell}, netlist=pair_netlist())
 
 
 @pytest.mark.parametrize("first, second", [("left", "right"), ("right", "left")])
@@ -216,6 +222,66 @@ def test_halo_spacing_of_deep_n_wells(tmp_path, first, second):
     folder = tmp_path / "floorplans"
     folder.mkdir()
     (folder / "pair.toml").write_text(text)
+    netlist = ".subckt well_test a\n.ends well_test\n.subckt pair a\nXleft a well_test\nXright a well_test\n.ends pair\n"
     with pytest.raises(LayoutError, match=f"instance {first} lies within the halo of instance {second}: its dnwell "
                                           f"is 6.2 um from theirs, where 6.3 um is needed"):
-        layout.plan("pair", floorplans=folder, subcells={"well_test": cell})
+        layout.plan("pair", floorplans=folder, subcells={"well_test": cell}, netlist=netlist)
+
+
+# THE SHIFTER'S INSTANCES AND DROPS
+SHIFTER = "hipnel_nls"
+
+
+def shifter_with(tmp_path, switch, old=None, new=None):
+    _, cell = switch
+    folder = placer.FLOORPLANS if old is None else floorplan_with(tmp_path, old, new, SHIFTER)
+    return layout.plan(SHIFTER, floorplans=folder, subcells={CELL: cell})
+
+
+@pytest.mark.magic
+def test_shifter_boot_routes_are_equal(tmp_path, switch):
+    plan = shifter_with(tmp_path, switch)
+    assert plan.lengths["boot1"] == pytest.approx(plan.lengths["boot2"], abs=0.05)
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("offset, fails", [("2.56", False), ("2.46", True)])
+def test_unequal_boot_routes_fail(tmp_path, switch, offset, fails):
+    """Moving BOOT2's drop 0.1 um towards its pull-up shortens its route by 0.2 um, past the 0.05 um allowed."""
+    change = ('pin = "boot"\nchannel = "stage"\noffset = 2.56', f'pin = "boot"\nchannel = "stage"\noffset = {offset}')
+    if fails:
+        with pytest.raises(LayoutError, match=r"routes that must be equal differ: boot1 (\S+) um, boot2 (\S+) um"):
+            shifter_with(tmp_path, switch, *change)
+    else:
+        shifter_with(tmp_path, switch, *change)
+
+
+@pytest.mark.magic
+def test_drop_into_its_own_instance_fails(tmp_path, switch):
+    with pytest.raises(LayoutError, match="the drop from boot1.in at -1 um does not lead away from the pin's edge"):
+        shifter_with(tmp_path, switch, 'pin = "in"\nchannel = "stage"\noffset = 1.36',
+                     'pin = "in"\nchannel = "stage"\noffset = -1')
+
+
+@pytest.mark.magic
+def test_instance_missing_from_the_floorplan_fails(tmp_path, switch):
+    _, cell = switch
+    folder = pair(tmp_path, cell, 5.0)
+    text = (folder / "mirror_pair.toml").read_text()
+    (folder / "mirror_pair.toml").write_text(text[:text.index('\n[[instance]]\nname = "right"')])
+    with pytest.raises(LayoutError, match="instance right of the schematic has no place in the floorplan"):
+        layout.plan("mirror_pair", floorplans=folder, subcells={CELL: cell}, netlist=pair_netlist())
+
+
+@pytest.mark.magic
+def test_instance_missing_from_the_schematic_fails(tmp_path, switch):
+    _, cell = switch
+    folder = tmp_path / "floorplans"
+    folder.mkdir()
+    text = (placer.FLOORPLANS / f"{SHIFTER}.toml").read_text()
+    for old, new in (('name = "boot2"', 'name = "boot3"'), ('instance = "boot2"', 'instance = "boot3"'),
+                     ('axis = ["boot1", "boot2"]', 'axis = ["boot1", "boot3"]')):
+        text = text.replace(old, new)
+    (folder / f"{SHIFTER}.toml").write_text(text)
+    with pytest.raises(LayoutError, match="instance boot3 is not in the schematic"):
+        layout.plan(SHIFTER, floorplans=folder, subcells={CELL: cell})

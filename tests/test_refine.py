@@ -31,7 +31,8 @@ def test_loop_bounds_take_the_rows_limits():
     assert found["peak_1v8_v"].limit == 1.98
     assert found["forward_bias_v"].limit == pytest.approx(0.3 - refine.FORWARD_MARGIN_V)
     assert found["low_vdd_switched"].corners == ("ss_cold",)
-    assert found["boot_low_v"].limit == pytest.approx(-1.35)
+    assert found["boot_low_v"].limit == pytest.approx(-1.25 - refine.BOOT_WIRING_V)
+    assert found["low_vdd_delay_ns"].limit == pytest.approx(10.0 - refine.LOW_VDD_MARGIN_NS)
 
 
 def test_a_missing_row_fails(tmp_path):

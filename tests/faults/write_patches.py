@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 TABLE = "design/hipnel_nls.toml"
 TEMPLATE = "templates/hipnel_nls.spice.j2"
+FLOORPLAN = "floorplans/hipnel_nls.toml"
 NOTE = "Written by tests/faults/write_patches.py from the committed files; run it again after the table changes."
 
 
@@ -57,11 +58,12 @@ def faults():
             "stress_1v8 must fail.",
             {TABLE: [('[hipnel_bootsw.mn1]\nmodel = "nfet_g5v0d10v5"\n', '[hipnel_bootsw.mn1]\nmodel = "nfet_01v8"\n')]}),
         "mn6_removed": (
-            "Deliberate test bug: MN6 removed from the shifter, its entry dropped from the device table and\n"
-            "its line from the schematic template, so nothing drives OUT to VSS in standby with IN low. The\n"
-            "row standby_in_low must fail.",
+            "Deliberate test bug: MN6 removed from the shifter, its entry dropped from the device table, its\n"
+            "line from the schematic template and its place from the floorplan, so nothing drives OUT to VSS\n"
+            "in standby with IN low. The row standby_in_low must fail.",
             {TABLE: [("\n" + entry(table, "hipnel_nls", "mn6"), "")],
-             TEMPLATE: [('{{ fet("mn6", "out", "stage2", "vss", "vnn") }}\n', "")]}),
+             TEMPLATE: [('{{ fet("mn6", "out", "stage2", "vss", "vnn") }}\n', "")],
+             FLOORPLAN: [('"mn5", "mn6", "mn4"', '"mn5", "mn4"')]}),
     }
 
 

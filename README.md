@@ -14,7 +14,7 @@ writes Magic Tcl for the layouts, and hands the result to `signoff`.
 | Cell | Schematic | Layout | Sign-off |
 |---|---|---|---|
 | `hipnel_bootsw` (bootstrapping switch) | `cells/hipnel_bootsw.spice` | Magic from `floorplans/hipnel_bootsw.toml`, `lef/hipnel_bootsw.lef` | drc, lvs, pex, lef, `boot_low`, `boot_prediction` |
-| `hipnel_nls` (shifter) | `cells/hipnel_nls.spice`, sizes refined (`design/refinement_report.txt`) | not yet | `levels`, `transient`, `static`, `standby`, `stress` on the schematic |
+| `hipnel_nls` (shifter) | `cells/hipnel_nls.spice`, sizes refined (`design/refinement_report.txt`) | Magic from `floorplans/hipnel_nls.toml`, two switches placed mirrored, `lef/hipnel_nls.lef` | drc, lvs, pex with wire resistance, lef, and every row of the shifter after extraction, `junction_forward` and `low_vdd_switching` still open (`signoff/pending`) |
 | `hipnel_mux4` (mux) | not yet | not yet | open |
 
 Every item not met yet is listed in `signoff/pending`.
@@ -29,38 +29,46 @@ with the Python packages of `pyproject.toml`):
 
 Every generated view is built under `build/`, with the same relative path as its committed copy. `make netlists`
 (`hipnel netlist`) writes the schematics to `build/cells/` and the bootstrap and standby benches to `build/benches/`,
-and `make layout` writes the GDS and the LEF to `build/gds/` and `build/lef/`. The sign-off simulates and compares
+and `make layout` writes the GDS and the LEF of each cell to `build/gds/` and `build/lef/`, the switch before the
+shifter that places it (`make layout-hipnel_nls` remakes the shifter alone). The sign-off simulates and compares
 only the built views. The copies in `cells/`, `benches/` and `lef/` are committed for readers without a build, and
 only `make views` renews them. It builds the views and copies each over its committed copy. The `rebuilt` check of the
 sign-off fails where a committed copy differs from the view just built, so a change to the table or a template is
 committed together with the copies that `make views` writes.
 
-Each layout is drawn from its floorplan in `floorplans/`, a TOML file of data. A floorplan places the table's
+Each layout is drawn from its floorplan in `floorplans/`, a TOML file of data. A floorplan places the schematic's
 devices in rows, one row to a well: an island in deep n-well (`island`, with its n-well ring and p-tap ring), a 1.8 V
 or 5 V n-well (`nwell`, `nwell5`) or the substrate (`substrate`), each with its tap (a ring, a strip or a guard ring
-from the kit's generator). Every well routes to one named channel of metal2 tracks, whose order the floorplan gives;
-each terminal climbs to its net's track on metal1, and a strip takes the terminals on its own net. The floorplan also
+from the kit's generator). Every well routes to one named channel of metal2 tracks, in the order that the floorplan gives.
+Each terminal climbs to its net's track on metal1, and a strip takes the terminals on its own net. The floorplan also
 names the pins on the left and right cell edges, the instances of built cells with their orientation (`N`, `FN`, `S`,
-`FS`), and the boost capacitor with the stack that climbs from its top plate's track to metal4. `hipnel.placer`
-realises any floorplan and refuses one that does not fit, naming the part: two wells closer than the kit's spacing,
-wires of two nets closer than 0.14 um, an island too small for its row, a device without a well, a well without a
-tap, an instance inside another's halo. The nets come from the cell's schematic. Multi-finger devices are drawn with a
-riser on every contact column and every gate; 1.8 V devices of several fingers shorter than 0.26 um are refused,
-because the kit's generator then puts the poly contacts on both sides of the row.
+`FS`), the drops that take an instance's pin out of its edge and down on metal3 to a track, the nets whose routes must
+be equal in length, and the boost capacitor with the stack that climbs from its top plate's track to metal4.
+`hipnel.placer` realises any floorplan and refuses one that does not fit, naming the part: two wells closer than the
+kit's spacing, wires of two nets closer than 0.14 um, an island too small for its row, a device without a well, a well
+without a tap, an instance inside another's halo. The devices, their sizes and their nets come from the cell's
+schematic. Multi-finger devices are drawn with a riser on every contact column and every gate; 1.8 V devices of
+several fingers shorter than 0.26 um are refused, because the kit's generator then puts the poly contacts on both
+sides of the row.
 
 Each built cell records its halo in `lef/{cell}.halo.toml`: for the bottom plates on metal3 (1.2 um), the deep
 n-well (6.3 um) and the n-well (4.1 um), the spacing that a neighbour's shapes must keep from each edge. The placer
 holds every instance to the halos of the others and of the cell's own wells, and the LEF blocks metal5 over Cboost.
 
 The sizing runs in two steps, neither part of the default build. `make size` writes the first cut,
-`design/first_cut.toml` (the stage pull-up from the drive ratio, Cboost from equation (1)). `make refine` starts
-from it and runs `hipnel refine`: COBYQA from `scipy.optimize` over ngspice runs of the schematic benches at the three
-corners, one ngspice process per corner whose sizes move with `alterparam` and `reset`, at most 60 candidate points,
-minimising the energy per cycle at tt while every row holds with the design margins. It writes the device table
-`design/hipnel_nls.toml` and `design/refinement_report.txt`, then runs `make views`, `make report` and `make hold` on
-the new table. `make report` rewrites `design/bootstrap_report.txt` (equation (1) and the stage's drive ratio at every
-corner), and `make hold` rewrites `design/standby_hold.txt` (the largest resistance through which the stopped pump may
-hold VNN).
+`design/first_cut.toml` (the stage pull-up from the drive ratio, Cboost from equation (1)). `make refine` starts from
+the committed device table, the previous refinement (the first one started from the first cut). It first extracts the
+present layout of the shifter (`signoff extract`) and writes the wiring capacitance of each signal net to
+`design/wiring.toml` (`hipnel wiring`), because at tt the schematic benches without it read 3 pJ less energy per cycle
+and 2.2 ns less delay than the extracted shifter of the first layout (5.69 against 8.74 pJ, 3.2 against 5.4 ns). It
+then runs `hipnel refine`: COBYQA from `scipy.optimize` over ngspice runs of the schematic benches, each net carrying
+its wiring as a capacitor to VSS, at the three corners, one ngspice process per corner whose sizes move with
+`alterparam` and `reset`, at most 100 candidate points, minimising the energy per cycle at tt while every row holds
+with the design margins. It writes the device table `design/hipnel_nls.toml` and `design/refinement_report.txt`, then
+runs `make views`, `make report` and `make hold` on the new table. The wiring is therefore that of the layout drawn
+before the refinement, one step behind the sizes it chose. `make report` rewrites `design/bootstrap_report.txt`
+(equation (1) and the stage's drive ratio at every corner), and `make hold` rewrites `design/standby_hold.txt` (the
+largest resistance through which the stopped pump may hold VNN).
 
 `make` runs `signoff run signoff/hipnel.toml` after building the views. The benches' scripts run as
 `.venv/bin/python`, so `signoff run signoff/hipnel.toml` typed by hand works too, from the project's root, once `make`
@@ -82,10 +90,10 @@ The Python packages are numpy, scipy, sympy, jinja2, spicelib and pytest, all ta
 
 | Path | Contents |
 |---|---|
-| `hipnel/` | the package: `kit` (kit parameters), `bootstrap` (equation (1)), `sizing` (the first cut), `refine` (the refinement), `spice`, `standby` (the standby sequence and the hold run), `operating` (the held states), `measure` and `stress` (the benches' own measurements), `geometry` and `placer` (the floorplans realised), `layout` (the Magic run and the built cell's pins and halo), `cli` |
+| `hipnel/` | the package: `kit` (kit parameters), `bootstrap` (equation (1)), `sizing` (the first cut), `refine` (the refinement), `wiring` (the extracted wiring that it carries), `spice`, `standby` (the standby sequence and the hold run), `operating` (the held states), `measure` and `stress` (the benches' own measurements), `geometry` and `placer` (the floorplans realised), `layout` (the Magic run and the built cell's pins and halo), `cli` |
 | `floorplans/` | the floorplan of each laid-out cell |
 | `templates/` | Jinja2 templates of the schematics, the bench and the Magic scripts |
-| `design/` | the first cut, the device table, the refinement report, the bootstrap report and the standby hold report, all generated |
+| `design/` | the first cut, the device table, the wiring of the extracted shifter, the refinement report, the bootstrap report and the standby hold report, all generated |
 | `cells/` | committed copies of the generated schematics |
 | `benches/` | the bench decks (committed copies of the generated `bootstrap.sp` and `standby.sp`, the others hand-written), their post scripts and the commands of the static and stress benches |
 | `lef/` | committed copies of the LEF views written by Magic and of each cell's halo |
