@@ -30,10 +30,6 @@ layout: $(LAYOUTS)
 $(LAYOUTS) &: $(TABLE) $(SOURCES) $(wildcard floorplans/*.toml) $(wildcard templates/magic/*) | install
 	hipnel layout
 
-# One cell's layout alone, over the cells that it places as they are built (a fault that touches the shifter only)
-layout-%: | install
-	hipnel layout --cell $*
-
 # Every generated view is built under build/, and only this target copies it over its committed copy.
 views: netlists layout
 	for view in $(VIEWS); do cp build/$$view $$view; done

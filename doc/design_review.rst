@@ -222,10 +222,12 @@ Cases of the third review
    * - R4
      - Device-table faults that rebuild only the netlists stop being caught once layouts exist.
      - handled
-     - ``mn1_thin_oxide`` and ``cboost_halved`` change the switch, which the shifter places, so they rebuild
-       the netlists and both layouts (``make netlists layout``). ``mn6_removed`` and ``pullup_quarter_width``
-       change the shifter alone and rebuild the netlists and the shifter's layout over the switch as built
-       (``make netlists layout-hipnel_nls``). ``mn6_removed`` also takes MN6 out of the shifter's floorplan.
+     - Every table fault rebuilds the netlists and both layouts (``make netlists layout``), because the
+       shifter's GDS holds the switch. ``mn6_removed`` and ``pullup_quarter_width`` change the shifter alone,
+       yet the shifter cannot be redrawn over the switch as built: Magic then reads the switch's generated
+       devices back from their .mag files and writes a GDS with 36 problems, which lvs refused (seen on a
+       patched copy), so the switch is redrawn first, about 4 s more. ``mn6_removed`` also takes MN6 out of
+       the shifter's floorplan.
        The table patches are written from the committed files by ``tests/faults/write_patches.py``. Every
        fault now runs on the extracted shifter.
      - the faults check of ``.ci/run``, whose step times it prints; ``tests/test_faults.py``.

@@ -55,10 +55,7 @@ def wired(arguments):
 
 def layout(arguments):
     from . import layout as drawing
-    if arguments.cell:
-        drawing.build(arguments.cell, table=arguments.table, subcells=drawing.CELLS.get(arguments.cell, []))
-    else:
-        drawing.build_all(table=arguments.table)
+    drawing.build_all(table=arguments.table)
 
 
 def main(argv=None):
@@ -73,9 +70,8 @@ def main(argv=None):
     improved.set_defaults(run=refined)
     built = commands.add_parser("netlist", help="schematics and benches from the device table, under build/")
     built.set_defaults(run=netlist)
-    drawn = commands.add_parser("layout", help="Magic layouts from the floorplans and the device table")
-    drawn.add_argument("--cell", help="this cell alone, the cells it places being built already")
-    drawn.set_defaults(run=layout)
+    commands.add_parser("layout", help="Magic layouts from the floorplans and the device table").set_defaults(
+        run=layout)
     extracted = commands.add_parser("wiring", help="the extracted shifter's wiring, into design/wiring.toml")
     extracted.add_argument("--extracted", default=wiring.EXTRACTED, help="netlist written by signoff extract")
     extracted.set_defaults(run=wired)

@@ -32,8 +32,8 @@ TOLERATED = (
     re.compile(r"^change units before setting snap to keep this message"),
     re.compile(r"^Box tool must be present$"),
 )
-FAILED = re.compile(r"error|couldn't|can't|cannot|must be|unrecognized|not found|no such|invalid|illegal",
-                    re.IGNORECASE)
+FAILED = re.compile(r"error|couldn't|can't|cannot|must be|unrecognized|not found|no such|invalid|illegal|"
+                    r"problems? occurred", re.IGNORECASE)
 
 
 def magicrc():

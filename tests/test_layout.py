@@ -85,6 +85,7 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
 @pytest.mark.parametrize("body, says", [
     ('echo "hipnel.layout: written"', "left no"),
     ('echo "hipnel.layout: written"; echo "Error: no such layer" >&2', "no such layer"),
+    ('echo "36 problems occurred.  See feedback entries."; echo "hipnel.layout: written"', "36 problems occurred"),
     ('echo "hipnel.layout: written"; exit 3', "exited with 3"),
     ("true", "did not reach its end"),
 ])

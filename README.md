@@ -30,7 +30,7 @@ with the Python packages of `pyproject.toml`):
 Every generated view is built under `build/`, with the same relative path as its committed copy. `make netlists`
 (`hipnel netlist`) writes the schematics to `build/cells/` and the bootstrap and standby benches to `build/benches/`,
 and `make layout` writes the GDS and the LEF of each cell to `build/gds/` and `build/lef/`, the switch before the
-shifter that places it (`make layout-hipnel_nls` remakes the shifter alone). The sign-off simulates and compares
+shifter that places it. The sign-off simulates and compares
 only the built views. The copies in `cells/`, `benches/` and `lef/` are committed for readers without a build, and
 only `make views` renews them. It builds the views and copies each over its committed copy. The `rebuilt` check of the
 sign-off fails where a committed copy differs from the view just built, so a change to the table or a template is
