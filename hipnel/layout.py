@@ -131,16 +131,26 @@ def check_cells(layout, out, cell):
         found = [rect for layer in instance["layers"] for rect in rects.get(layer, [])]
         if not found:
             raise LayoutError(f"{use['cell']}.mag has no {' or '.join(instance['layers'])}")
-        a, b, c, d, e, f = use["transform"]
-        corners = [(a * x + b * y + c * scale, d * x + e * y + f * scale)
-                   for rect in found for x, y in ((rect.x0, rect.y0), (rect.x1, rect.y1))]
-        placed = Rect(min(x for x, _ in corners), min(y for _, y in corners),
-                      max(x for x, _ in corners), max(y for _, y in corners))
+        placed = Rect.cover(moved(rect, in_um(use["transform"], scale)) for rect in found)
         expected = instance["expected"]
         if max(abs(placed.x0 - expected.x0), abs(placed.y0 - expected.y0), abs(placed.x1 - expected.x1),
                abs(placed.y1 - expected.y1)) > GRID / 2:
             raise LayoutError(f"{instance['name']} landed at {placed}, the plan expects {expected}: "
                               f"the kit's generator no longer draws what hipnel.layout assumes")
+
+
+def in_um(transform, scale):
+    """A .mag use's transform with its offsets turned from the file's internal units into um."""
+    a, b, c, d, e, f = transform
+    return a, b, c * scale, d, e, f * scale
+
+
+def moved(rect, transform):
+    """A rectangle under a transform whose offsets are in um."""
+    a, b, c, d, e, f = transform
+    corners = [(a * x + b * y + c, d * x + e * y + f) for x, y in ((rect.x0, rect.y0), (rect.x1, rect.y1))]
+    return Rect(min(x for x, _ in corners), min(y for _, y in corners), max(x for x, _ in corners),
+                max(y for _, y in corners))
 
 
 def flatten(path, folder, transform=(1, 0, 0, 0, 1, 0), keep=None):
@@ -152,19 +162,13 @@ def flatten(path, folder, transform=(1, 0, 0, 0, 1, 0), keep=None):
         layers = {}
     a, b, c, d, e, f = transform
     found = {}
-
-    def place(rect):
-        corners = [(a * x + b * y + c, d * x + e * y + f) for x, y in ((rect.x0, rect.y0), (rect.x1, rect.y1))]
-        return Rect(min(x for x, _ in corners), min(y for _, y in corners), max(x for x, _ in corners),
-                    max(y for _, y in corners))
-
     for layer, rects in layers.items():
-        found.setdefault(layer, []).extend(place(rect) for rect in rects)
+        found.setdefault(layer, []).extend(moved(rect, transform) for rect in rects)
     for use in uses.values():
         if "transform" not in use:
             raise LayoutError(f"{path}: a use of {use['cell']} has no transform")
-        ua, ub, uc, ud, ue, uf = use["transform"]
-        uc, uf = uc * scale, uf * scale  # this file's internal units, which may differ from the child's
+        # this file's internal units, which may differ from the child's
+        ua, ub, uc, ud, ue, uf = in_um(use["transform"], scale)
         inner = (a * ua + b * ud, a * ub + b * ue, a * uc + b * uf + c, d * ua + e * ud, d * ub + e * ue,
                  d * uc + e * uf + f)
         inside = None if keep is None or keep(path.stem) else keep
@@ -232,14 +236,9 @@ def check_instances(layout, out, cell):
         if not use or "transform" not in use:
             raise LayoutError(f"{cell}.mag: no placed instance {name}")
         _, _, _, labels = read_mag(out / "mag" / f"{use['cell']}.mag")
-        a, b, c, d, e, f = use["transform"]
+        transform = in_um(use["transform"], scale)
         for net, shapes in pins.items():
-            found = []
-            for layer, rect in labels.get(net, []):
-                corners = [(a * x + b * y + c * scale, d * x + e * y + f * scale)
-                           for x, y in ((rect.x0, rect.y0), (rect.x1, rect.y1))]
-                found.append((layer, snapped(Rect(min(x for x, _ in corners), min(y for _, y in corners),
-                                                  max(x for x, _ in corners), max(y for _, y in corners)))))
+            found = [(layer, snapped(moved(rect, transform))) for layer, rect in labels.get(net, [])]
             for layer, rect in shapes:
                 wanted = (layer, snapped(rect))
                 if wanted not in found:

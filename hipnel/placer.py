@@ -229,10 +229,7 @@ class Plan:
     drawing: Drawing
     width: float
     height: float
-    wells: dict
-    channels: dict
     pins: dict  # net: (layer, Rect)
-    mos: dict
     instances: dict  # instance: {net: [(layer, Rect)]}, each subcell's pins where this cell puts them
     lengths: dict  # net: route length (um) of each net that the floorplan asks to be routed alike
     capm: Rect = None
@@ -260,7 +257,6 @@ class Placer:
         self.instance_data = entries(floorplan, "instance")
         self.wells = {}
         self.channels = {}
-        self.mos = {}
         self.uses = {}  # instance name: (Subcell, orientation, x, y)
         self.instance_pins = {}
         self.lengths = {}  # net: route length of an equal-length group
@@ -351,7 +347,6 @@ class Placer:
             dy = -well.box.y0
         well.shift(dx, dy)
         self.draw_well(well)
-        self.mos.update({device.name: device for device in well.mos})
         return well
 
     def channel_side(self, entry):
@@ -921,8 +916,7 @@ class Placer:
         problems = self.draw.shorts()
         if problems:
             self.fail("wires too close: " + "; ".join(problems[:6]))
-        return Plan(self.draw, snap(outline.x1), snap(outline.y1), self.wells, self.channels, pins, self.mos,
-                    self.instance_pins, self.lengths, cap[0] if cap else None)
+        return Plan(self.draw, snap(outline.x1), snap(outline.y1), pins, self.instance_pins, self.lengths, cap[0] if cap else None)
 
 
 def realise(floorplan, schematic, table, subcells=None):
