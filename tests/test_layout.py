@@ -1,3 +1,4 @@
+import glob
 import os
 import stat
 import tomllib
@@ -131,3 +132,24 @@ def test_halo_against_a_hand_calculation(built):
     assert halo["dnwell"]["bottom"] == pytest.approx(5.9)
     cell = layout.record(CELL, out)
     assert halo["width"] == pytest.approx(cell.width) and halo["height"] == pytest.approx(cell.height)
+
+
+def faketime_library():
+    found = sorted(glob.glob("/usr/lib/*/faketime/libfaketime.so.1"))
+    if not found:
+        pytest.fail("libfaketime is not installed (Debian package faketime), so the frozen-clock build cannot run")
+    return found[0]
+
+
+@pytest.mark.magic
+def test_shifter_run_leaves_the_switch_cells_alone(tmp_path, monkeypatch):
+    """Both Magic runs see one frozen clock, so every cell carries the second in which the shifter's run writes.
+    A shifter run that writes a cell read from the switch's run then stops on Magic's "writing out-of-date
+    timestamp" every time, where a build on the real clock stopped only when both runs fell in one second."""
+    monkeypatch.setenv("LD_PRELOAD", faketime_library())
+    monkeypatch.setenv("FAKETIME", "2026-12-24 12:00:00")
+    layout.build(CELL, out=tmp_path)
+    switch = {path.name: path.read_bytes() for path in (tmp_path / "mag").glob("*.mag")}
+    layout.build("hipnel_nls", out=tmp_path, subcells=[CELL])
+    for name, text in switch.items():
+        assert (tmp_path / "mag" / name).read_bytes() == text, f"the shifter's run rewrote {name}"

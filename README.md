@@ -83,6 +83,7 @@ The project needs these on the machine, where they are not installed by the comm
   means that everything that failed is listed in `signoff/pending`.
 - ngspice 45, Magic 8.3, netgen and KLayout, and the SKY130 kit at `$PDK_ROOT/sky130A`.
 - Python 3.11 with `venv`, GNU make and patch (Debian packages `python3.11`, `python3.11-venv`, `make`, `patch`).
+- libfaketime (Debian package `faketime`), with which a test of the layout build runs Magic on a frozen clock.
 
 The Python packages are numpy, scipy, sympy, jinja2, spicelib and pytest, all taken from PyPI as named.
 
