@@ -9,6 +9,9 @@ from hipnel import bootstrap, design, kit, ngspice  # noqa: E402
 
 
 def main():
+    if len(sys.argv) != 2:
+        raise OSError("usage: bootstrap_post.py TABLE, the device table that the netlist was written from")
+    table = Path(sys.argv[1])
     folder = Path(os.environ["SIGNOFF_DIR"])
     log = folder / "run.log"
     values = ngspice.figures(log.read_text())
@@ -17,9 +20,6 @@ def main():
     n1_start = ngspice.figure(values, "n1_start_v", log)
     corner = kit.Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
                         float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_CAP"], {})
-    # The prediction takes its sizes from the device table that the netlist was written from: the committed one, or
-    # the one that HIPNEL_TABLE names (the refinement's candidates).
-    table = Path(os.environ.get("HIPNEL_TABLE", design.TABLE))
     prediction = bootstrap.predict(corner, table, vb0=boot_start, vn1=n1_start, folder=folder / "load")
     print(f"v1_predicted_v = {prediction.v1:.5f}")
     print(f"cppw_ff = {prediction.cppw * 1e15:.4f}")

@@ -9,8 +9,7 @@ sys.path.insert(0, str(ROOT))
 from hipnel import measure, ngspice, operating, stress  # noqa: E402
 
 CELL = "hipnel_nls"
-# The standby deck is the one that `make netlists` builds and the standby bench runs.
-STIMULI = {"transient": ROOT / "benches" / "transient.sp", "standby": ROOT / "build" / "benches" / "standby.sp"}
+TRANSIENT = ROOT / "benches" / "transient.sp"
 CLASSES = {"1v8": "peak_1v8_v", "5v0": "peak_5v0_v", "mim": "peak_mim_v"}
 
 # EDGES FROM LEAKED LEVELS
@@ -106,6 +105,14 @@ def probes(levels):
     return found
 
 
+def stimuli(arguments):
+    """The decks whose stimuli the bench reruns: the transient bench's, and the built standby deck that the
+    configuration names."""
+    if len(arguments) != 1:
+        raise BenchError("usage: stress.py STANDBY, the built standby deck that the standby bench runs")
+    return {"transient": TRANSIENT, "standby": Path(arguments[0])}
+
+
 def devices(netlist, deck):
     return [device for instance, nodes in instances(deck) for device in stress.flatten(netlist, CELL, instance, nodes)]
 
@@ -125,7 +132,7 @@ def main():
 
     # RUNS
     decks = {"edges": EDGE_DECK.format(**files, copies=edge_copies(levels, held, v1), stop=EDGE_STOP)}
-    for name, path in STIMULI.items():
+    for name, path in stimuli(sys.argv[1:]).items():
         decks[name] = stimulus(path, name, header, netlist)
     runs = {}
     for name, deck in decks.items():

@@ -21,8 +21,8 @@ def refined(arguments):
     corners = arguments.corners.split(",") if arguments.corners else None
     outcome = refine.refine(start_table=arguments.start, output=arguments.table, budget=arguments.budget,
                             corner_names=corners)
-    print(f"{len(outcome.candidates)} candidate points, {outcome.runs} transients and {outcome.benches} bench runs "
-          f"in {outcome.seconds:.0f} s; "
+    print(f"{len(outcome.candidates)} candidate points and {outcome.runs} transients, then the end check "
+          f"`{' '.join(outcome.end.command)}`, in {outcome.seconds:.0f} s; "
           f"candidate {outcome.chosen.number} chosen, {outcome.chosen.objective:.3f} pJ at tt")
     print(spice.shown(arguments.table))
     print(spice.shown(refine.REPORT))

@@ -1,6 +1,6 @@
 """The refinement, the second step of the sizing (architecture, section "Sizing"; design review, R3): scipy.optimize
-over ngspice runs of the schematic benches at every corner, until every row holds with the design margins, at the
-least energy per cycle at tt."""
+over ngspice runs of the schematic benches at every corner, until every bound of the loop holds with the design
+margins, at the least energy per cycle at tt, then the end check of the chosen sizes by `signoff sim`."""
 
 import concurrent.futures
 import dataclasses
@@ -8,9 +8,7 @@ import math
 import os
 import re
 import subprocess
-import sys
 import time
-import tomllib
 from pathlib import Path
 
 import numpy
@@ -39,7 +37,6 @@ STRETCH_VDD = 1.0           # the stretch row vdd_1v0_switching
 FIRST_RADIUS = 0.25
 LAST_RADIUS = 0.005
 NO_EDGE_NS = 50.0           # the transient bench's half-period: the delay of an OUT edge that never comes
-SAMPLES = 40                # low_vdd_switching's mismatch samples, seeds 1 to 40
 LOW_VDD_ROW = "low_vdd_switching"
 # The extracted switch held BOOT's low level about 0.09 V above its schematic (-1.344 V against -1.252 V at ss_cold,
 # signoff run of the first cut). The loop now carries the extracted wiring of N1, N2 and the chain, so it holds
@@ -516,7 +513,10 @@ def search(evaluate, cells, budget, corners, bounds_, objective_corner="tt", var
     return candidates, chosen
 
 
-# THE ROWS AT THE END
+# THE END CHECK
+# `signoff sim` runs these benches on the chosen sizes' schematic with the loop's wiring, and judges their rows
+END_BENCHES = ("levels", "standby", "static", "stress", "bootstrap", "transient")
+# The rows that the report prints from what it leaves, by bench
 END_ROWS = {
     "levels": ("out_vnn_level", "out_gnd_level"),
     "standby": ("standby_in_low", "standby_in_high", "restart_in_low", "restart_in_high"),
@@ -525,98 +525,126 @@ END_ROWS = {
     "bootstrap": ("boot_prediction", "boot_low"),
     "transient": ("delay_to_vnn", "delay_to_gnd", "delay_agreement", "energy_cycle"),
 }
+SAMPLE = re.compile(r"^(\S+) vdd=(\S+) sample (\d+)$")
 
 
-def benches(config=CONFIG):
-    try:
-        table = tomllib.loads(Path(config).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise RefineError(f"{config}: {error}") from None
-    return {bench["name"]: bench for bench in table.get("bench", [])}
+@dataclasses.dataclass
+class EndCheck:
+    command: list           # the signoff sim command line, run from the project's root
+    folder: Path            # its --out folder
+    values: dict            # row: {where: value}, from spec/values.csv
+    samples: dict           # seed: the sample's printed figures
 
 
-def environment(corner, folder, vdd, seed=0):
-    """What signoff hands a bench's scripts, and the device table of the netlist (HIPNEL_TABLE)."""
-    variables = {"HIPNEL_TABLE": str(folder / "table.toml"), "SIGNOFF_DIR": str(folder),
-                 "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_CORNER": corner.name,
-                 "SIGNOFF_PROCESS": corner.process, "SIGNOFF_VDD": f"{vdd:g}", "SIGNOFF_TEMP": f"{corner.temp:g}",
-                 "SIGNOFF_CAP": corner.cap, "SIGNOFF_SEED": str(seed)}
-    variables.update({f"SIGNOFF_{name.upper()}": f"{value:g}" for name, value in corner.params.items()})
-    return dict(os.environ, **variables)
-
-
-def script(command, corner, folder, vdd, seed=0):
-    """A bench's post script or command, run as the project's Python from the project's root."""
-    words = command.split()
-    if len(words) != 2 or not Path(words[0]).name.startswith("python"):
-        raise RefineError(f"{command!r} is not 'PYTHON SCRIPT'")
-    done = subprocess.run([sys.executable, str(ROOT / words[1])], cwd=ROOT, capture_output=True, text=True,
-                          env=environment(corner, folder, vdd, seed))
-    (folder / f"{Path(words[1]).stem}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RefineError(f"{folder}: {words[1]} exited with {done.returncode}: {done.stderr.strip()[-300:]}")
-    return ngspice.figures(done.stdout)
-
-
-def run_bench(bench, corner, folder, table_text, vdd=None, seed=None, wired=None):
-    """One bench of the configuration at one corner, in its own folder, on the netlist and the generated decks
-    written from the given device table: its deck with the kit's header and the netlist, then its post script, or
-    its command. Returns every figure printed."""
-    vdd = corner.vdd if vdd is None else vdd
+def end_views(text, folder, wired):
+    """The chosen sizes' device table, and their schematics and benches with the loop's wiring on each cell's nets,
+    in the folder, where the configuration's [vars] table and views can point: (table, views)."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    table = folder / "table.toml"
-    table.write_text(table_text)
-    views = spice.views(table)
-    (folder / "header.spice").write_text(ngspice.header(corner, vdd=vdd, seed=seed))
-    cells = "".join(views[f"build/cells/{cell}.spice"] for cell in spice.CELLS)
-    (folder / "cells.spice").write_text(wiring.annotate(cells, wired or {}))
-    if "command" in bench:
-        return script(bench["command"], corner, folder, vdd, seed or 0)
-    text = views.get(bench["deck"]) or (ROOT / bench["deck"]).read_text()
-    title, body = text.split("\n", 1)
-    deck = f"{title}\n.include {folder / 'header.spice'}\n.include {folder / 'cells.spice'}\n{body}"
-    figures = ngspice.run(deck, folder, "run")
-    if "post" in bench:
-        figures.update(script(bench["post"], corner, folder, vdd, seed or 0))
-    return figures
+    table = spice.write(folder / "table.toml", text)
+    views = folder / "views"
+    for path, view in spice.views(table).items():
+        cell = Path(path).stem
+        if path.startswith("build/cells/") and cell in wired:
+            view = wiring.annotate(view, {cell: wired[cell]})
+        spice.write(views / Path(path).relative_to("build"), view)
+    return table, views
 
 
-def row_figure(row):
-    bench, name = row["figure"].split(".", 1)
-    return bench, name
+def end_command(folder, table, views, count, workers, corners=None, config=CONFIG, benches=END_BENCHES):
+    """A signoff sim command of the end check, writing into the folder. Without corners each row runs at its own, as
+    in the sign-off."""
+    command = ["signoff", "sim", str(spice.shown(config)), *benches, "--schematic", "--samples", str(count),
+               "-j", str(workers), "--out", str(spice.shown(folder)), "-D", f"views={spice.shown(views)}",
+               "-D", f"table={spice.shown(table)}"]
+    return command + (["--corner", ",".join(corners)] if corners else [])
 
 
-def end_rows(table_text, corner, folder, config=CONFIG, limits=kit.LIMITS, wired=None):
-    """Every row of END_ROWS at one corner: {row: (value, limit, sense, held)}."""
-    found, configured, judged = rows(limits), benches(config), {}
-    for bench_name, names in END_ROWS.items():
-        if bench_name not in configured:
-            raise RefineError(f"{config}: no bench {bench_name}")
-        figures = run_bench(configured[bench_name], corner, Path(folder) / bench_name, table_text, wired=wired)
-        for name in names:
-            row = found.get(name)
-            if row is None:
-                raise RefineError(f"the specification has no row {name}")
-            figure = row_figure(row)[1]
-            if figure not in figures or not math.isfinite(figures[figure]):
-                raise RefineError(f"{corner.name}: the {bench_name} bench printed no {figure} for the row {name}")
-            value, sense = figures[figure], "max" if "max" in row else "min"
-            bound = row[sense]
-            judged[name] = (value, bound, sense, value <= bound if sense == "max" else value >= bound)
-    return judged
+def simulate(command, folder):
+    """A signoff sim command run from the project's root, writing into the folder, and the figures that it leaves in
+    spec/values.csv. Fails with the lines that signoff printed of each row that it did not find met."""
+    folder = Path(folder)
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    log = folder.parent / f"{folder.name}.log"
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise RefineError(f"{command[0]} is not on PATH, so the end check cannot run") from None
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        said = [line for line in done.stdout.splitlines() if line.startswith("row ") and ", met " not in line]
+        raise RefineError(f"`{' '.join(command)}` exited with {done.returncode} (see {log}): "
+                          + ("; ".join(said) or done.stderr.strip()[-300:] or "it printed no reason"))
+    return read_values(folder / "spec" / "values.csv")
 
 
-def samples(table_text, corner, folder, workers, config=CONFIG, limits=kit.LIMITS, wired=None):
-    """low_vdd_switching over its mismatch samples (seeds 1 to SAMPLES) at 1.3 V: {seed: figures}."""
-    bench = benches(config)["transient"]
-    row = rows(limits)[LOW_VDD_ROW]
-    vdd, count = float(row["at"]["vdd"]), int(row["samples"])
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        runs = {seed: pool.submit(run_bench, bench, corner, Path(folder) / f"sample_{seed}", table_text, vdd, seed,
-                                  wired)
-                for seed in range(1, count + 1)}
-        return {seed: run.result() for seed, run in runs.items()}
+def read_values(path):
+    """spec/values.csv of a signoff sim run, as {row: {where: value}}."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RefineError(f"{path}: {error.strerror or error}") from None
+    lines = text.splitlines()
+    if not lines or [word.strip() for word in lines[0].split(",")][:3] != ["row", "where", "value"]:
+        raise RefineError(f"{path}: no header 'row,where,value,...'")
+    found = {}
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split(",")
+        try:
+            value = float(words[2])
+        except (IndexError, ValueError):
+            raise RefineError(f"{path}, line {number}: cannot read {line!r}") from None
+        if not words[0] or not words[1] or not math.isfinite(value):
+            raise RefineError(f"{path}, line {number}: cannot read {line!r}")
+        found.setdefault(words[0], {})[words[1]] = value
+    return found
+
+
+def read_samples(values, folder, row=LOW_VDD_ROW):
+    """The figures that each mismatch sample of the row printed, from its run folder: {seed: figures}."""
+    found = {}
+    for where in values.get(row, {}):
+        match = SAMPLE.match(where)
+        if not match:
+            continue
+        corner, vdd, seed = match.groups()
+        log = Path(folder) / "spec" / "transient" / f"{corner}_vdd_{vdd}_sample_{seed}" / "run.log"
+        try:
+            figures = ngspice.figures(log.read_text())
+        except OSError as error:
+            raise RefineError(f"{log}: {error.strerror or error}") from None
+        missing = [name for name in ("delay_to_vnn_ns", "delay_to_gnd_ns") if name not in figures]
+        if missing:
+            raise RefineError(f"{log}: no figure {', '.join(missing)}")
+        found[int(seed)] = dict(figures, switched=values[row][where])
+    return found
+
+
+def end_check(text, folder, wired, corners=None, workers=1, config=CONFIG, limits=kit.LIMITS):
+    """The end check of the chosen sizes: `signoff sim` of END_BENCHES on their schematic with the loop's wiring, the
+    mismatch row at its count of samples. Fails where signoff found a row unmet or left no value of a row that the
+    report prints."""
+    folder = Path(folder)
+    count = int(rows(limits)[LOW_VDD_ROW]["samples"])
+    table, views = end_views(text, folder, wired)
+    command = end_command(folder / "signoff", table, views, count, workers, corners, config)
+    values = simulate(command, folder / "signoff")
+    wanted = corners or [corner.name for corner in kit.corners(limits)]
+    missing = [f"{row} at {corner}" for names in END_ROWS.values() for row in names for corner in wanted
+               if corner not in values.get(row, {})]
+    if missing:
+        raise RefineError(f"signoff sim left no value of {', '.join(missing)}")
+    samples = read_samples(values, folder / "signoff")
+    if len(samples) != count:
+        raise RefineError(f"signoff sim left {len(samples)} samples of {LOW_VDD_ROW}, not {count}")
+    return EndCheck(command, folder / "signoff", values, samples)
+
+
+def sample_delays(samples):
+    """How many samples switched, and the least and the greatest of their slower edges (ns)."""
+    slower = [max(figures["delay_to_vnn_ns"], figures["delay_to_gnd_ns"]) for figures in samples.values()]
+    if not slower:
+        raise RefineError("no mismatch samples")
+    return sum(1 for figures in samples.values() if figures["switched"] == 1), min(slower), max(slower)
 
 
 # THE REFINEMENT
@@ -625,14 +653,12 @@ class Outcome:
     candidates: list
     chosen: Candidate
     start: Candidate
-    rows: dict              # corner: {row: (value, limit, sense, held)}
-    samples: dict           # seed: figures
     supplies: dict          # corner: {vdd: figures}
     runs: int               # transients in the corners' ngspice processes
     loads: int
     seconds: float
     budget: int
-    benches: int = 0        # bench runs at the end, each a batch ngspice or a bench script of several
+    end: EndCheck = None
     wiring: Path = wiring.WIRING
 
 
@@ -642,8 +668,9 @@ def corners_named(names, limits=kit.LIMITS):
 
 def refine(start_table=design.FIRST_CUT, output=design.TABLE, report=REPORT, budget=BUDGET, corner_names=None,
            folder=ROOT / "build" / "refine", finish=True, log=print, workers=None, wiring_file=wiring.WIRING):
-    """The search from the start table's sizes, then, with finish, the rows at the end at each corner and the mismatch
-    samples; writes the device table and the report only when every row holds. Returns the Outcome."""
+    """The search from the start table's sizes, then, with finish, the supplies of the chosen sizes in the loop and
+    the end check by `signoff sim`; writes the device table and the report only when the end check passes. Returns
+    the Outcome."""
     began = time.monotonic()
     corners = corners_named(corner_names)
     names = [corner.name for corner in corners]
@@ -690,33 +717,25 @@ def refine(start_table=design.FIRST_CUT, output=design.TABLE, report=REPORT, bud
         for worker in loop:
             worker.close()
         kept.close()
-    outcome = Outcome(candidates, chosen, candidates[0], {}, {}, supplies, sum(w.runs for w in loop),
+    outcome = Outcome(candidates, chosen, candidates[0], supplies, sum(w.runs for w in loop),
                       sum(w.loads for w in loop), 0.0, budget, wiring=Path(wiring_file))
     if not finish:
         outcome.seconds = time.monotonic() - began
         return outcome
-    text = design.table_text(
-        f"Generated by `hipnel refine` (hipnel/refine.py) from {spice.shown(start_table)}. Edit those, not this file.",
-        chosen.cells, design.islands(start_table))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
-        judged = {corner.name: pool.submit(end_rows, text, corner, folder / corner.name / "end", wired=wired)
-                  for corner in corners}
-        outcome.rows = {name: run.result() for name, run in judged.items()}
-    missed = [f"{row} at {corner} ({value:.4g} against {sense} {bound:g})" for corner, found in outcome.rows.items()
-              for row, (value, bound, sense, held) in found.items() if not held]
-    if missed:
-        raise RefineError(f"the chosen sizes (candidate {chosen.number}) miss " + "; ".join(missed))
-    low_corner = kit.corner(low_corners[0])
-    outcome.samples = samples(text, low_corner, folder / low_corner.name / "samples",
-                              workers or os.cpu_count() or 1, wired=wired)
-    failed = [seed for seed, figures in outcome.samples.items() if figures.get("switched") != 1]
-    if failed:
-        raise RefineError(f"the chosen sizes miss {LOW_VDD_ROW} in the samples of seeds {failed}")
-    outcome.benches = len(END_ROWS) * len(corners) + len(outcome.samples)
+    text = design.table_text(header(start_table, output, report), chosen.cells, design.islands(start_table))
+    outcome.end = end_check(text, folder / "end", wired, corner_names, workers or max(1, (os.cpu_count() or 2) - 1))
     outcome.seconds = time.monotonic() - began
     spice.write(output, text)
     spice.write(report, report_text(outcome, start_table, found_bounds))
     return outcome
+
+
+def header(start_table, output, report):
+    """The first line of a refined device table."""
+    start = Path(start_table).resolve()
+    source = "the previous version of this table" if start == Path(output).resolve() else spice.shown(start)
+    return (f"Generated by `hipnel refine` (hipnel/refine.py), starting from the sizes of {source}; "
+            f"{spice.shown(report)} records the run. Refine again rather than edit this file.")
 
 
 # THE REPORT
@@ -730,11 +749,10 @@ def report_text(outcome, start_table, found_bounds):
              f"{outcome.budget} candidate points.",
              f"Candidate points run: {len(outcome.candidates)}; the chosen one is candidate {chosen.number}.",
              f"ngspice: one process per corner ({outcome.loads} loads of the deck) ran {outcome.runs} transients, those "
-             f"of the loop and of the supplies; then {outcome.benches} bench runs, the rows at the end at each corner "
-             f"and the mismatch samples, each a batch ngspice or a bench script that runs several.",
+             f"of the loop and of the supplies; then one signoff sim run, the end check below.",
              f"Wall time on this machine: {outcome.seconds:.0f} s.",
-             f"Every bench of the loop and of the end carried the wiring of {spice.shown(outcome.wiring)}, each net's "
-             f"capacitance to VSS.", "",
+             f"The loop and the end check carried the wiring of {spice.shown(outcome.wiring)}, each net's capacitance "
+             f"to VSS.", "",
              "VARIABLES", f"{'name':<16} {'low':>6} {'high':>6} {'start':>8} {'end':>8}  about"]
     for variable in VARIABLES:
         lines.append(f"{variable.name:<16} {variable.low:>6g} {variable.high:>6g} {start.values[variable.name]:>8.4f} "
@@ -755,17 +773,20 @@ def report_text(outcome, start_table, found_bounds):
         lines.append(f"  {name:<8} start {start.figures[name]['energy_pj']:.3f} pJ "
                      f"({start.figures[name]['energy_pj'] / bound_cv2:.2f} x), end {chosen.figures[name]['energy_pj']:.3f} pJ "
                      f"({chosen.figures[name]['energy_pj'] / bound_cv2:.2f} x)")
-    lines += ["", "ROWS AT THE END, ON THE SCHEMATIC WITH THE CHOSEN SIZES", f"{'row':<18} {'limit':<12}" +
-              "".join(f" {name:>10}" for name in corners)]
+    end, found = outcome.end, rows()
+    lines += ["", "END CHECK, ON THE SCHEMATIC WITH THE CHOSEN SIZES AND THE WIRING",
+              f"signoff judged every row of the benches {', '.join(END_BENCHES)} in this run, from the project's root:",
+              f"  {' '.join(end.command)}",
+              f"Its figures below are read from {spice.shown(end.folder / 'spec' / 'values.csv')}.",
+              f"{'row':<18} {'limit':<12}" + "".join(f" {name:>10}" for name in corners)]
     for row in [row for names in END_ROWS.values() for row in names]:
-        value, bound, sense, _ = outcome.rows[corners[0]][row]
-        lines.append(f"{row:<18} {('<= ' if sense == 'max' else '>= ') + format(bound, 'g'):<12}" +
-                     "".join(f" {outcome.rows[name][row][0]:>10.4g}" for name in corners))
-    delays = [max(figures.get("delay_to_vnn_ns", 0), figures.get("delay_to_gnd_ns", 0))
-              for figures in outcome.samples.values()]
-    switched = sum(1 for figures in outcome.samples.values() if figures.get("switched") == 1)
-    lines += ["", f"{LOW_VDD_ROW}: {switched} of {len(outcome.samples)} mismatch samples switch at {LOW_VDD:g} V, "
-                  f"slowest edge from {min(delays):.2f} to {max(delays):.2f} ns (seeds 1 to {len(outcome.samples)})."]
+        sense = "max" if "max" in found[row] else "min"
+        lines.append(f"{row:<18} {('<= ' if sense == 'max' else '>= ') + format(found[row][sense], 'g'):<12}" +
+                     "".join(f" {end.values[row][name]:>10.4g}" for name in corners))
+    switched, least, greatest = sample_delays(end.samples)
+    lines += ["", f"{LOW_VDD_ROW}: {switched} of {len(end.samples)} mismatch samples switch at {LOW_VDD:g} V, "
+                  f"slower edge from {least:.2f} to {greatest:.2f} ns (seeds {min(end.samples)} to "
+                  f"{max(end.samples)}, each sample's run.log)."]
     lines += ["", "SUPPLIES, THE CHOSEN SIZES: the delay chain's part is IN to the boosting switch's N2 at VDD/2",
               f"{'corner':<8} {'VDD':>5} {'switched':>9} {'to VNN (ns)':>12} {'chain':>7} {'share':>6} "
               f"{'to Gnd (ns)':>12} {'chain':>7} {'share':>6}"]

@@ -5,7 +5,7 @@ import sys
 import numpy
 import pytest
 
-from hipnel import ROOT, bootstrap, kit
+from hipnel import ROOT, bootstrap, design, kit
 
 
 # EQUATION (1)
@@ -135,13 +135,13 @@ def test_sized_cboost_reaches_the_target_at_the_worst_corner():
 
 
 # POST SCRIPT OF THE BENCH
-def run_post(tmp_path, log_text, corner="ss_cold"):
+def run_post(tmp_path, log_text, corner="ss_cold", table=(str(design.TABLE),)):
     (tmp_path / "run.log").write_text(log_text)
     entry = kit.corner(corner)
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER=entry.name, SIGNOFF_PROCESS=entry.process,
                        SIGNOFF_VDD=str(entry.vdd), SIGNOFF_TEMP=str(entry.temp), SIGNOFF_CAP=entry.cap)
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "bootstrap_post.py")], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "bootstrap_post.py"), *table], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
 
 
 @pytest.mark.ngspice
@@ -166,6 +166,12 @@ def test_post_script_with_a_garbled_figure_fails(tmp_path):
 
 def test_post_script_without_a_log_fails(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "absent"))
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "bootstrap_post.py")], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "bootstrap_post.py"), str(design.TABLE)], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
     assert done.returncode != 0
+
+
+@pytest.mark.parametrize("table", [(), ("nosuchtable.toml",)])
+def test_post_script_without_its_table_fails(tmp_path, table):
+    done = run_post(tmp_path, "boot_low_v = -1.3\nboot_start_v = 0.12\nn1_start_v = 0.05\n", table=table)
+    assert done.returncode != 0 and ("usage" in done.stderr or "nosuchtable" in done.stderr)

@@ -1,5 +1,7 @@
 import dataclasses
 import math
+import os
+import sys
 
 import pytest
 
@@ -53,8 +55,13 @@ def test_a_garbled_limits_file_fails(tmp_path):
 
 # VARIABLES
 def test_the_committed_sizes_lie_within_every_variable():
-    values = refine.starts(refine.cells_of(design.TABLE))
-    assert set(values) == {variable.name for variable in refine.VARIABLES}
+    cells = refine.cells_of(design.TABLE)
+    values = refine.starts(cells)
+    for variable in refine.VARIABLES:
+        assert variable.low <= values[variable.name] <= variable.high, variable.name
+    stage = cells["hipnel_nls"]
+    assert values["pullup_ratio"] == pytest.approx(stage["pullup"].w / stage["pulldown"].w)
+    assert values["cboost_side"] == pytest.approx(cells["hipnel_bootsw"]["cboost"].w)
 
 
 @pytest.mark.parametrize("name", [variable.name for variable in refine.VARIABLES])
@@ -204,28 +211,31 @@ def committed_point(corner, folder):
         worker.close()
 
 
+def signoff_sim(folder, benches, corner, table_text=None):
+    """The end check's signoff sim of some benches at one corner, on the views of a device table (the committed one
+    unless given) without wiring, and no mismatch samples."""
+    table, views = refine.end_views(table_text or design.TABLE.read_text(), folder, {})
+    command = refine.end_command(folder / "signoff", table, views, 0, 2, [corner], benches=benches)
+    return refine.simulate(command, folder / "signoff")
+
+
 @pytest.mark.ngspice
 @pytest.mark.parametrize("corner_name", ["tt", "ff_hot"])
-def test_loop_figures_against_the_benches(tmp_path, corner_name):
-    """The loop's figures of the committed point against the benches run on their own (the bootstrap bench's switch
-    beside the shifter moves the time steps, so the delays agree to 5 ps): the transient bench and its
-    post script, the bootstrap bench and the static bench's operating point. The static current is compared at
-    ff_hot only, where the settling run has settled."""
+def test_loop_figures_against_signoff_sim(tmp_path, corner_name):
+    """The loop's figures of the committed point against `signoff sim` of the transient, bootstrap and static
+    benches (the bootstrap bench's switch beside the shifter moves the time steps, so the delays agree to 5 ps).
+    The static current is compared at ff_hot only, where the settling run has settled."""
     corner = kit.corner(corner_name)
     loop = committed_point(corner, tmp_path / "loop")
-    configured = refine.benches()
-    table = design.TABLE.read_text()
-    transient = refine.run_bench(configured["transient"], corner, tmp_path / "transient", table)
-    assert loop["delay_to_vnn_ns"] == pytest.approx(transient["delay_to_vnn_ns"], abs=5e-3)
-    assert loop["delay_to_gnd_ns"] == pytest.approx(transient["delay_to_gnd_ns"], abs=5e-3)
-    assert loop["energy_pj"] == pytest.approx(transient["energy_pj"], rel=1e-3)
-    assert loop["switched"] == transient["switched"] == 1
-    boot = refine.run_bench(configured["bootstrap"], corner, tmp_path / "bootstrap", table)
-    assert loop["boot_low_v"] == pytest.approx(boot["boot_low_v"], abs=2e-3)
+    found = signoff_sim(tmp_path / "end", ("transient", "bootstrap", "static"), corner_name)
+    assert loop["delay_to_vnn_ns"] == pytest.approx(found["delay_to_vnn"][corner_name], abs=5e-3)
+    assert loop["delay_to_gnd_ns"] == pytest.approx(found["delay_to_gnd"][corner_name], abs=5e-3)
+    assert loop["energy_pj"] == pytest.approx(found["energy_cycle"][corner_name], rel=1e-3)
+    assert loop["switched"] == 1
+    assert loop["boot_low_v"] == pytest.approx(found["boot_low"][corner_name], abs=2e-3)
     if corner_name == "ff_hot":
-        static = refine.run_bench(configured["static"], corner, tmp_path / "static", table)
-        for name in ("ivnn_out_vnn_na", "ivnn_out_gnd_na"):
-            assert loop[name] == pytest.approx(static[name], rel=0.03)
+        assert loop["ivnn_out_vnn_na"] == pytest.approx(found["static_out_vnn"][corner_name], rel=0.03)
+        assert loop["ivnn_out_gnd_na"] == pytest.approx(found["static_out_gnd"][corner_name], rel=0.03)
 
 
 MEASURES = """* chain: ngspice's own measures on the loop's transient
@@ -256,25 +266,153 @@ def test_chain_delay_against_ngspice_measures(tmp_path):
     assert 0 < loop["chain_to_vnn_ns"] < loop["delay_to_vnn_ns"]
 
 
-def test_a_bench_script_that_is_not_python_fails(tmp_path):
-    with pytest.raises(refine.RefineError, match="PYTHON SCRIPT"):
-        refine.script("make test", kit.corner("tt"), tmp_path, 1.5)
-
-
 @pytest.mark.ngspice
 def test_the_bootstrap_bench_follows_the_table_it_is_given(tmp_path):
-    """The bench and its prediction follow the table given: with Cboost at half its area there, BOOT's simulated
-    low level and the predicted V1 both move towards VSS and still agree, which they would not if the post script
-    read the committed table. A garbled table fails."""
-    corner, bench = kit.corner("tt"), refine.benches()["bootstrap"]
-    same = refine.run_bench(bench, corner, tmp_path / "same", design.TABLE.read_text())
+    """With Cboost at half its area in the table given, BOOT's simulated low level and the predicted V1 both move
+    towards VSS and still agree, which they would not if the post script read the committed table."""
     cells = refine.cells_of(design.TABLE)
     cboost = cells["hipnel_bootsw"]["cboost"]
     side = refine.snap(cboost.w / math.sqrt(2))
     cells["hipnel_bootsw"]["cboost"] = dataclasses.replace(cboost, w=side, l=side)
-    halved = refine.run_bench(bench, corner, tmp_path / "halved", design.table_text("test table", cells, design.islands()))
-    assert halved["boot_low_v"] > same["boot_low_v"] + 0.08
-    assert halved["v1_predicted_v"] > same["v1_predicted_v"] + 0.08
-    assert halved["v1_error_pct"] < 15
-    with pytest.raises((refine.RefineError, design.DesignError)):
-        refine.run_bench(bench, corner, tmp_path / "garbled", "[hipnel_bootsw.cboost\nw = ")
+    runs = {"same": None, "halved": design.table_text("test table", cells, design.islands())}
+    found, predicted = {}, {}
+    for name, text in runs.items():
+        found[name] = signoff_sim(tmp_path / name, ("bootstrap",), "tt", text)
+        log = tmp_path / name / "signoff" / "spec" / "bootstrap" / "tt" / "post.log"
+        predicted[name] = ngspice.figures(log.read_text())["v1_predicted_v"]
+    assert found["halved"]["boot_low"]["tt"] > found["same"]["boot_low"]["tt"] + 0.08
+    assert predicted["halved"] > predicted["same"] + 0.08
+    assert found["halved"]["boot_prediction"]["tt"] < 15
+
+
+# THE END CHECK'S READING OF WHAT SIGNOFF LEAVES
+VALUES = "row,where,value,unit,netlist\n"
+
+
+def values_file(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    return path
+
+
+def test_values_are_read_by_row_and_place(tmp_path):
+    path = values_file(tmp_path, VALUES + "boot_low,tt,-1.39,V,schematic\nboot_low,ff_hot,-1.41,V,schematic\n"
+                                          "low_vdd_switching,ss_cold vdd=1.3 sample 2,1.0,,schematic\n")
+    assert refine.read_values(path) == {"boot_low": {"tt": -1.39, "ff_hot": -1.41},
+                                        "low_vdd_switching": {"ss_cold vdd=1.3 sample 2": 1.0}}
+
+
+@pytest.mark.parametrize("text", ["", "name,value\nboot_low,1\n", VALUES + "boot_low,tt,-1.3x,V,schematic\n",
+                                  VALUES + "boot_low,tt\n", VALUES + "boot_low,tt,nan,V,schematic\n",
+                                  VALUES + ",tt,1,V,schematic\n"])
+def test_a_garbled_values_file_fails(tmp_path, text):
+    with pytest.raises(refine.RefineError, match="values.csv"):
+        refine.read_values(values_file(tmp_path, text))
+
+
+def test_a_missing_values_file_fails(tmp_path):
+    with pytest.raises(refine.RefineError, match="values.csv"):
+        refine.read_values(tmp_path / "values.csv")
+
+
+def sample_log(folder, seed, text):
+    path = folder / "spec" / "transient" / f"ss_cold_vdd_1.3_sample_{seed}" / "run.log"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+
+
+def test_a_sample_without_its_log_or_its_delays_fails(tmp_path):
+    values = {"low_vdd_switching": {"ss_cold vdd=1.3 sample 1": 1.0, "ss_cold vdd=1.3 sample 2": 1.0}}
+    with pytest.raises(refine.RefineError, match="sample_1"):
+        refine.read_samples(values, tmp_path)
+    sample_log(tmp_path, 1, "delay_to_vnn_ns = 3.1\ndelay_to_gnd_ns = 4.2\n")
+    sample_log(tmp_path, 2, "delay_to_vnn_ns = 3.1\n")
+    with pytest.raises(refine.RefineError, match="delay_to_gnd_ns"):
+        refine.read_samples(values, tmp_path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_slower_edge_of_the_samples_in_either_order(order):
+    samples = [{"delay_to_vnn_ns": 8.6, "delay_to_gnd_ns": 7.0, "switched": 1.0},
+               {"delay_to_vnn_ns": 6.0, "delay_to_gnd_ns": 9.4, "switched": 1.0},
+               {"delay_to_vnn_ns": 7.1, "delay_to_gnd_ns": 7.2, "switched": 0.0}][::order]
+    assert refine.sample_delays(dict(enumerate(samples, start=1))) == (2, 7.2, 9.4)
+
+
+def test_no_samples_fails():
+    with pytest.raises(refine.RefineError, match="samples"):
+        refine.sample_delays({})
+
+
+FAKE_SIGNOFF = """#!{python}
+import sys
+from pathlib import Path
+out = Path(sys.argv[sys.argv.index("--out") + 1])
+(out / "spec").mkdir(parents=True)
+{body}
+"""
+
+
+def fake_signoff(tmp_path, monkeypatch, body):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "signoff"
+    script.write_text(FAKE_SIGNOFF.format(python=sys.executable, body=body))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def every_row(corners, skip=()):
+    return VALUES + "".join(f"{row},{corner},1.0,,schematic\n" for names in refine.END_ROWS.values()
+                            for row in names for corner in corners if (row, corner) not in skip)
+
+
+def end_check(tmp_path):
+    return refine.end_check(design.TABLE.read_text(), tmp_path / "end", {}, ["tt"])
+
+
+def test_an_end_check_that_signoff_finds_unmet_fails_with_its_lines(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, 'print("row boot_low, missed on the schematic: -1.1 V (at most -1.15) at tt")\n'
+                                        'print("row boot_prediction, met on the schematic: 2 % (at most 15) at tt")\n'
+                                        "sys.exit(1)")
+    with pytest.raises(refine.RefineError, match="exited with 1") as raised:
+        end_check(tmp_path)
+    assert "row boot_low, missed" in str(raised.value) and "boot_prediction" not in str(raised.value)
+
+
+def test_an_end_check_without_values_fails(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, "pass")
+    with pytest.raises(refine.RefineError, match="values.csv"):
+        end_check(tmp_path)
+
+
+def test_an_end_check_that_leaves_a_row_out_fails(tmp_path, monkeypatch):
+    text = every_row(["tt"], skip=[("junction_forward", "tt")])
+    fake_signoff(tmp_path, monkeypatch, f"(out / 'spec' / 'values.csv').write_text({text!r})")
+    with pytest.raises(refine.RefineError, match="junction_forward at tt"):
+        end_check(tmp_path)
+
+
+def test_an_end_check_short_of_its_samples_fails(tmp_path, monkeypatch):
+    text = every_row(["tt"]) + "low_vdd_switching,tt vdd=1.3 sample 1,1.0,,schematic\n"
+    log = "delay_to_vnn_ns = 3.1\ndelay_to_gnd_ns = 4.2\n"
+    fake_signoff(tmp_path, monkeypatch, f"(out / 'spec' / 'values.csv').write_text({text!r})\n"
+                                        "run = out / 'spec' / 'transient' / 'tt_vdd_1.3_sample_1'\n"
+                                        f"run.mkdir(parents=True)\n(run / 'run.log').write_text({log!r})")
+    with pytest.raises(refine.RefineError, match="left 1 samples of low_vdd_switching, not 40"):
+        end_check(tmp_path)
+
+
+def test_an_end_check_without_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(refine.RefineError, match="signoff is not on PATH"):
+        end_check(tmp_path)
+
+
+def test_the_end_views_carry_the_wiring_and_the_table_given(tmp_path):
+    wired = {"hipnel_nls": {"out": 7e-15}, "hipnel_bootsw": {"n1": 15e-15}}
+    table, views = refine.end_views(design.TABLE.read_text(), tmp_path, wired)
+    assert table.read_text() == design.TABLE.read_text()
+    assert "Cwire_out out vss 7e-15" in (views / "cells" / "hipnel_nls.spice").read_text()
+    assert "Cwire_n1 n1 vss 1.5e-14" in (views / "cells" / "hipnel_bootsw.spice").read_text()
+    assert (views / "benches" / "standby.sp").is_file() and (views / "benches" / "bootstrap.sp").is_file()

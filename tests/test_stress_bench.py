@@ -40,6 +40,12 @@ def test_edges_start_the_boosted_switch_from_each_level():
     assert ".nodeset v(xrise_held.boot2)" not in text and ".nodeset v(xrise_held.stage1)=1.5" in text
 
 
+@pytest.mark.parametrize("arguments", [[], ["a.sp", "b.sp"]])
+def test_a_bench_without_its_standby_deck_fails(arguments):
+    with pytest.raises(bench.BenchError, match="usage"):
+        bench.stimuli(arguments)
+
+
 def test_a_deck_without_a_control_block_or_a_shifter_fails(tmp_path):
     deck = tmp_path / "bare.sp"
     deck.write_text("* bare\nv1 a 0 1\n.end\n")
@@ -50,7 +56,7 @@ def test_a_deck_without_a_control_block_or_a_shifter_fails(tmp_path):
 
 
 def test_bench_stimuli_keep_their_circuit_and_save_every_node():
-    for name, path in bench.STIMULI.items():
+    for name, path in bench.stimuli([str(ROOT / "build" / "benches" / "standby.sp")]).items():
         deck = bench.stimulus(path, name, "header.spice", "cells.spice")
         assert f"\nwrite {name}.raw\n" in deck and "meas " not in deck
         assert len(bench.instances(deck)) == len(bench.instances(path.read_text()))
