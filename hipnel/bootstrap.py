@@ -144,7 +144,10 @@ def predict(corner, table=design.TABLE, vb0=0.0, vn1=0.0, vdd=None, temp=None, c
     area, perimeter = pwell_w * pwell_h, 2 * (pwell_w + pwell_h)
     junction = kit.junction(corner.process)
     mim = kit.mim(corner.passives)
-    width, length = cboost_size or (devices["cboost"].w, devices["cboost"].l)
+    if cboost_size is None:
+        drawn = design.device(CELL, "cboost", table)
+        cboost_size = (drawn.w, drawn.l)
+    width, length = cboost_size
     cboost = mim.capacitance(width, length)
     if curve is None:
         with tempfile.TemporaryDirectory(prefix="hipnel-load-") as scratch:

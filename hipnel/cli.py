@@ -59,26 +59,34 @@ def layout(arguments):
 
 
 def main(argv=None):
+    shown = spice.shown(design.TABLE)
     parser = argparse.ArgumentParser(prog="hipnel")
-    parser.add_argument("--table", default=design.TABLE, help="device table")
+    parser.add_argument("--table", default=design.TABLE, help=f"device table (default {shown}), given before or after "
+                                                                "the command")
+    # The same option after the command, where it is left unset unless given, so that one before the command stands
+    after = argparse.ArgumentParser(add_help=False)
+    after.add_argument("--table", default=argparse.SUPPRESS, help=f"device table (default {shown})")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("size", help="first-cut sizes into design/first_cut.toml").set_defaults(run=size)
-    improved = commands.add_parser("refine", help="the sizes refined over ngspice runs, into the device table")
+
+    def command(name, text):
+        return commands.add_parser(name, help=text, parents=[after])
+
+    command("size", "first-cut sizes into design/first_cut.toml").set_defaults(run=size)
+    improved = command("refine", "the sizes refined over ngspice runs, into the device table")
     improved.add_argument("--start", default=design.FIRST_CUT, help="device table to start from")
     improved.add_argument("--budget", type=int, default=refine.BUDGET, help="candidate points, at most")
     improved.add_argument("--corners", help="corners to run, separated by commas (default: every corner)")
     improved.set_defaults(run=refined)
-    built = commands.add_parser("netlist", help="schematics and benches from the device table, under build/")
+    built = command("netlist", "schematics and benches from the device table, under build/")
     built.set_defaults(run=netlist)
-    commands.add_parser("layout", help="Magic layouts from the floorplans and the device table").set_defaults(
-        run=layout)
-    extracted = commands.add_parser("wiring", help="the extracted shifter's wiring, into design/wiring.toml")
+    command("layout", "Magic layouts from the floorplans and the device table").set_defaults(run=layout)
+    extracted = command("wiring", "the extracted shifter's wiring, into design/wiring.toml")
     extracted.add_argument("--extracted", default=wiring.EXTRACTED, help="netlist written by signoff extract")
     extracted.set_defaults(run=wired)
-    told = commands.add_parser("report", help="equation (1) at every corner, with what was read from the kit")
+    told = command("report", "equation (1) at every corner, with what was read from the kit")
     told.add_argument("--output")
     told.set_defaults(run=report)
-    held = commands.add_parser("hold", help="largest hold resistance of the stopped pump at every corner")
+    held = command("hold", "largest hold resistance of the stopped pump at every corner")
     held.add_argument("--output")
     held.set_defaults(run=hold)
     arguments = parser.parse_args(argv)

@@ -53,9 +53,16 @@ def devices(cell, path=TABLE):
     return {device.name: device for device in found}
 
 
+def device(cell, name, path=TABLE):
+    found = devices(cell, path)
+    if name not in found:
+        raise DesignError(f"{path}: the device table has no {cell}.{name}")
+    return found[name]
+
+
 def pullup(path=TABLE):
     """The stage pull-up that each switch's BOOT drives."""
-    return devices(SHIFTER, path)["pullup"]
+    return device(SHIFTER, "pullup", path)
 
 
 def island(cell, path=TABLE):

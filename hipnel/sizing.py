@@ -180,7 +180,7 @@ def write_table(path=design.FIRST_CUT, limits=kit.LIMITS):
 def report(corners, table=design.TABLE):
     """Equation (1) at every corner, with every kit file and parameter it read."""
     pwell_w, pwell_h = design.island(bootstrap.CELL, table)
-    cboost = design.devices(bootstrap.CELL, table)["cboost"]
+    cboost = design.device(bootstrap.CELL, "cboost", table)
     read, predictions = [], []
     for corner in corners:
         read.append([*kit.junction(corner.process).values(), *kit.mim(corner.passives).values()])

@@ -57,3 +57,19 @@ def test_missing_table_fails(tmp_path):
     with pytest.raises(design.DesignError):
         design.devices("hipnel_bootsw", tmp_path / "absent.toml")
     assert cli.main(["--table", str(tmp_path / "absent.toml"), "netlist"]) == 1
+
+
+@pytest.mark.parametrize("device", ["hipnel_nls.pullup", "hipnel_bootsw.cboost"])
+def test_report_with_a_device_missing_says_so_in_one_line(tmp_path, capsys, device):
+    table = tmp_path / "table.toml"
+    table.write_text(design.TABLE.read_text().replace(f"[{device}]", "[hipnel_nls.unused]"))
+    assert cli.main(["--table", str(table), "report"]) == 1
+    said = capsys.readouterr().err.strip().splitlines()
+    assert said == [f"hipnel report: {table}: the device table has no {device}"]
+
+
+@pytest.mark.parametrize("before", [True, False])
+def test_table_is_taken_before_or_after_the_command(tmp_path, capsys, before):
+    option = ["--table", str(tmp_path / "absent.toml")]
+    assert cli.main(option + ["netlist"] if before else ["netlist"] + option) == 1
+    assert "absent.toml" in capsys.readouterr().err

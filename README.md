@@ -63,12 +63,20 @@ present layout of the shifter (`signoff extract`) and writes the wiring capacita
 and 2.2 ns less delay than the extracted shifter of the first layout (5.69 against 8.74 pJ, 3.2 against 5.4 ns). It
 then runs `hipnel refine`: COBYQA from `scipy.optimize` over ngspice runs of the schematic benches, each net carrying
 its wiring as a capacitor to VSS, at the three corners, one ngspice process per corner whose sizes move with
-`alterparam` and `reset`, at most 100 candidate points, minimising the energy per cycle at tt while every row holds
-with the design margins. It writes the device table `design/hipnel_nls.toml` and `design/refinement_report.txt`, then
-runs `make views`, `make report` and `make hold` on the new table. The wiring is therefore that of the layout drawn
+`alterparam` and `reset`, at most 100 candidate points, minimising the energy per cycle at tt while every bound of the
+loop holds with the design margins. The end check of the chosen sizes is the sign-off's own: `hipnel refine` writes
+their table and their schematics and benches, with the same wiring, under `build/refine/end/`, and runs
+`signoff sim signoff/hipnel.toml` on the levels, standby, static, stress, bootstrap and transient benches with
+`--schematic`, the 40 mismatch samples and `-D` pointing the configuration's `views` and `table` at them. Only when
+signoff finds every row met does it write the device table `design/hipnel_nls.toml` and
+`design/refinement_report.txt`, which names that command and reads its figures from the `spec/values.csv` it leaves.
+`make refine` then runs `make views`, `make report` and `make hold` on the new table. The wiring is therefore that of the layout drawn
 before the refinement, one step behind the sizes it chose. `make report` rewrites `design/bootstrap_report.txt`
 (equation (1) and the stage's drive ratio at every corner), and `make hold` rewrites `design/standby_hold.txt` (the
 largest resistance through which the stopped pump may hold VNN).
+
+Every `hipnel` command takes `--table` (the device table, `design/hipnel_nls.toml` unless given) before or after the
+command's name.
 
 `make` runs `signoff run signoff/hipnel.toml` after building the views. The benches' scripts run as
 `.venv/bin/python`, so `signoff run signoff/hipnel.toml` typed by hand works too, from the project's root, once `make`
@@ -81,7 +89,9 @@ The project needs these on the machine, where they are not installed by the comm
 
 - `signoff`, the sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
   means that everything that failed is listed in `signoff/pending`.
-- ngspice 45, Magic 8.3, netgen and KLayout, and the SKY130 kit at `$PDK_ROOT/sky130A`.
+- ngspice 45, Magic 8.3, netgen and KLayout, and the SKY130 kit at `$PDK_ROOT/sky130A`. `PDK_ROOT` must be set to
+  the folder that holds `sky130A` (`/opt/pdk` on our machines, which `.ci/run` takes when it is unset): the layout
+  build reads Magic's `sky130A.magicrc` from there, and the benches the kit's models.
 - Python 3.11 with `venv`, GNU make and patch (Debian packages `python3.11`, `python3.11-venv`, `make`, `patch`).
 - libfaketime (Debian package `faketime`), with which a test of the layout build runs Magic on a frozen clock.
 
