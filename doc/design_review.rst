@@ -1,9 +1,11 @@
 Design review
 =============
 
-This table follows each finding of the design review of the architecture, and each case of the second review
-of the plan, to the fix in the design and to the test or sign-off run that covers it. A row whose part is not
-built yet names the rule that the part must meet and the row of ``signoff/pending`` that holds it open.
+These tables follow each finding of the four reviews of the plan, and each fault found while building the switch
+and the shifter, to the fix in the design and to the test or sign-off run that covers it. A row whose part is not
+built yet names the rule that the part must meet and the row of ``signoff/pending`` that holds it open. A figure
+names the run that made it. "The refinement of c6c8d76" is the ``make refine`` run whose sizes are committed, and
+``design/refinement_report.txt``, ``design/standby_hold.txt`` and ``design/bootstrap_report.txt`` are its reports.
 
 Findings of the design review
 -----------------------------
@@ -21,8 +23,10 @@ Findings of the design review
      - Equation (1) predicts about twice the boost, because N2 falls while BOOT is still near VDD.
      - high
      - N2 comes from three inverters, the first two long-channel, so BOOT is below MN2's threshold before N2
-       falls (BOOT about 0.11 V, N1 about 0.04 V at that moment, in the V1 test). The prediction keeps the
-       charge of both nodes at that moment (row 10). Cboost is 8 to 12 times Cppw plus Cload after that allowance.
+       falls (BOOT at most 0.10 V and N1 at most 0.05 V at that moment in the V1 test, as ``hipnel/sizing.py``
+       records). The prediction keeps the
+       charge of both nodes at that moment (row 10). With the committed sizes Cboost is 10 to 15 times Cppw plus
+       Cload (``design/bootstrap_report.txt``).
      - ``tests/test_v1.py::test_prediction_against_switch_with_linear_capacitors`` (three corners, 5%);
        ``signoff sim signoff/hipnel.toml bootstrap --schematic``; ``boot_prediction`` after extraction.
    * - 2
@@ -61,15 +65,16 @@ Findings of the design review
        pull-up is off is pulled to VNN in standby too. The keeper fights the pull-up while the stage flips,
        so the pull-up's width counts it (row 15).
      - ``restart_in_low`` and ``restart_in_high`` on the standby bench: VNN ramps back in 1 us and 100 us,
-       with IN low and high, with and without IN toggling and coming back in standby (4.3 mV and 0.002 mV
-       on the schematic).
+       with IN low and high, with and without IN toggling and coming back in standby (at most 4.7 mV and
+       0.002 mV on the schematic with the wiring, in the end rows of the refinement of c6c8d76).
    * - 7
      - BOOT decays during a long hold, and the next edge forward-biases the N1 p-well.
      - medium
      - MP1 at 2/0.25 um holds N1 near VSS in the held state (R2), and the delay chain lets N2 rise only
        after it has lifted N1 far enough to release MN1, so that BOOT precharges ahead of N1 (row 19).
      - the stress bench starts each IN edge from BOOT and N1 at the held state's operating point, at VSS
-       and half-way to V1; ``junction_forward`` 0.271 V on the schematic (ss_cold).
+       and half-way to V1; ``junction_forward`` at most 0.251 V on the schematic with the wiring (ss_cold, the
+       refinement of c6c8d76), 0.361 V after extraction (row 27, E3).
    * - 8
      - The locked pending list had no rows for the switch's own layout.
      - medium
@@ -78,9 +83,9 @@ Findings of the design review
    * - 9
      - The fault step overruns the CI budget.
      - medium
-     - Each fault's build remakes only what it touches (``make netlists layout`` for ``cboost_halved``,
-       ``make netlists`` for ``pullup_quarter_width``, whose cell has no layout yet), no fault is aimed at
-       the 40-sample row, and ``.ci/run`` prints each step's time.
+     - Every device-table fault rebuilds the netlists and both layouts (``make netlists layout``, R4),
+       ``cppw_dropped`` runs only ``make test-v1``, no fault is aimed at the 40-sample row, and ``.ci/run``
+       prints each step's time.
      - ``.ci/run`` step times.
 
 Found while building the switch
@@ -151,9 +156,11 @@ Cases of the second review
      - The standby bench models the stopped pump as its 100 pF reservoir, discharged through 10 kOhm and
        then held through 1 MOhm for 400 us, four time constants. ``hipnel hold`` finds the largest hold
        resistance at each corner from the standby operating point (``design/standby_hold.txt``). With the
-       refined sizes it is 5.0 GOhm at tt, 4.0 GOhm at ss_cold and 1.0 GOhm at ff_hot, where VNN's own
-       junctions hold it at 37 mV (row 25). The datasheet must state the least as the requirement on the pump.
-     - ``standby_in_high`` (22.5 mV on the schematic, the refinement's end rows); ``tests/test_standby.py``
+       sizes of c6c8d76 it is 6.3 GOhm at tt and 5.0 GOhm at ss_cold, and at ff_hot every point of the sweep
+       up to 100 GOhm holds, because VNN's own junctions keep it within 31 mV of VSS. The datasheet must state
+       the least, 5.0 GOhm (row 25), as the requirement on the pump.
+     - ``standby_in_high`` (at most 15.0 mV on the schematic with the wiring, ff_hot, the end rows of the
+       refinement of c6c8d76); ``tests/test_standby.py``
        (the hold run against the standby bench at 1 MOhm, and the committed report against a fresh run).
    * - S3
      - A 100 us hold is too short to leak N1 and BOOT to their DC levels, so the stress bench cannot show
@@ -194,7 +201,8 @@ Cases of the third review
      - handled
      - OUT is pushed by 1 uA for 1 us and read at the end of the push, which puts 1 pC (10 mV) into the
        reservoir.
-     - ``standby_in_high``: 16.7 mV at ff_hot on the schematic, of which 10 mV is the reservoir.
+     - ``standby_in_high``: 15.0 mV at ff_hot on the schematic with the wiring (the end rows of the refinement
+       of c6c8d76), of which 10 mV is the reservoir.
    * - R2
      - With IN held high, the leakage of MP1 and MP2 lifts BOOT and N1 above VSS until MN2 conducts, and
        the island is forward-biased against MN2's source.
@@ -210,15 +218,20 @@ Cases of the third review
      - A 400-run refinement budget cannot finish a search.
      - handled
      - ``hipnel refine`` keeps one ngspice per corner (``ngspice -p``), loads its deck once and moves the
-       sizes with ``alterparam`` and ``reset``; seven ratio variables; the transient bench, the settling run
-       of the static bench and the 1.3 V point in the loop; the standby, stress, levels, bootstrap and static
-       benches and the 40 mismatch samples once at the end; a budget of 60 candidate points. On this
-       machine the deck loads in about 0.3 s and a reset takes about 0.06 s, against 1 to 4 s for a
-       candidate's runs at one corner. ``make refine`` ran 44 candidate points (COBYQA stopped at its
-       last trust radius): 314 transients in the three ngspice processes, then 58 bench runs at the end,
-       in 292 and 324 s on two runs (``design/refinement_report.txt``).
-     - ``tests/test_refine.py`` (a bounded search at tt from the committed sizes, the loop's figures
-       against the benches run on their own at tt and ff_hot, the budget, bound and missing-figure errors).
+       sizes with ``alterparam`` and ``reset``; seven variables (three width ratios, two scales of the first
+       cut, Cboost's side and the chain's strength); the transient bench, the settling run of the static
+       bench and the 1.3 V point in the loop; a budget of 100 candidate points. The end check is the
+       sign-off's own since issue 15: ``signoff sim`` of the levels, standby, static, stress, bootstrap and
+       transient benches with ``--schematic`` and the 40 mismatch samples, on the chosen sizes' views with the
+       wiring, and the report reads its ``spec/values.csv``. The deck loads in about 0.3 s and a reset takes
+       about 0.06 s, against 1 to 4 s for a candidate's runs at one corner (measured when the refinement
+       landed, aedcd46). The refinement of c6c8d76, from the previous device table, ran 79 candidate points and
+       chose candidate 77: 559 transients in the three ngspice processes, then 58 bench runs of the former own
+       end check, in 594 s (``design/refinement_report.txt``).
+     - ``tests/test_refine.py``: a bounded search at tt from the committed sizes, the loop's figures against
+       ``signoff sim`` of the transient, bootstrap and static benches at tt and ff_hot, the end check's reading
+       of what signoff leaves (a garbled or missing ``values.csv``, a row left out, too few samples, a row that
+       signoff finds unmet, no ``signoff`` on PATH), and the budget, bound and missing-figure errors.
    * - R4
      - Device-table faults that rebuild only the netlists stop being caught once layouts exist.
      - handled
@@ -229,7 +242,9 @@ Cases of the third review
        patched copy), so the switch is redrawn first, about 4 s more. ``mn6_removed`` also takes MN6 out of
        the shifter's floorplan.
        The table patches are written from the committed files by ``tests/faults/write_patches.py``. Every
-       fault now runs on the extracted shifter.
+       table fault now runs on the extracted shifter, and ``cppw_dropped`` stays a command fault on the V1
+       test. The shifter's Magic run also rewrote the switch's device cells, which made the build fail at
+       random (E1).
      - the faults check of ``.ci/run``, whose step times it prints; ``tests/test_faults.py``.
    * - R5
      - The standby and stress sequences run hundreds of microseconds.
@@ -241,8 +256,8 @@ Cases of the third review
        the schematic, most of it in the standby and stress benches.
      - ``.ci/run`` step times.
 
-Cases of the layout and sizing review
--------------------------------------
+Cases of the first landing of the switch
+----------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -256,35 +271,38 @@ Cases of the layout and sizing review
    * - L1
      - The switch's layout cannot be placed twice mirrored, its only edge pin is IN, no metal5 blockage
        covers Cboost, and its floorplan is code that draws single fingers and places no subcell.
-     - fixed for the switch
+     - fixed
      - Floorplans are data (``floorplans/``) realised by one placer, ``hipnel.placer``: rows in wells with
        their taps, one channel of tracks per row, pins on the left and right edges, instances with their
        orientation, and multi-finger devices. Each built cell records its halo in ``lef/{cell}.halo.toml``, the
        placer refuses an instance inside another's halo, and the LEF blocks metal5 over Cboost. The switch is
        redrawn from its floorplan with IN, BOOT and VDD on its left edge and VSS on its right, and its bottom
-       plate keeps 0.6 um from the right and bottom edges and more from the others. In the sign-off run of
-       this change the switch measures 14.14 x 12.59 um (178.9 um2 from lvs), its extracted netlist holds
-       57.3 fF of wiring capacitance in all, and BOOT falls to -1.246 V at ss_cold; the same figures from the
-       run of commit 3772c1d, drawn by the former writer, were 181.8 um2, 51.6 fF and -1.2605 V. Summed by
+       plate keeps 0.6 um from the right edge, 0.66 um from the bottom edge and more from the others. In the
+       sign-off run of 8557f90 the switch measured 14.14 x 12.59 um (178.9 um2 from lvs), its extracted netlist
+       held 57.3 fF of wiring capacitance in all, and BOOT fell to -1.246 V at ss_cold; the same figures from
+       the run of commit 3772c1d, drawn by the former writer, were 181.8 um2, 51.6 fF and -1.2605 V. With the
+       sizes of c6c8d76 it measures 13.99 x 12.585 um (``lef/hipnel_bootsw.lef``). The shifter is drawn by the
+       same placer from ``floorplans/hipnel_nls.toml``, with the two switches mirrored. Summed by
        net over both ends of each capacitor, VDD gains 5.3 fF (the VDD track across the channel and its ties),
        VSS 3.6 fF, BOOT 1.2 fF (its track to the left edge) and N1 0.5 fF.
      - ``tests/test_placer.py`` (fit errors, a device with no well, a well with no tap, an instance inside the
        halo at the least gap and 0.01 um less, a mirrored instance built by Magic, a multi-finger inverter
        checked by Magic's full DRC and extraction); ``tests/test_layout.py`` (pins on the edge, metal5 over
-       Cboost, the halo against a hand calculation); the sign-off's drc, lvs, pex, lef and rebuilt of
-       ``hipnel_bootsw`` and its rows ``boot_low`` and ``boot_prediction``. The shifter's own layout is
-       ``build:cell:hipnel_nls``.
+       Cboost, the halo against a hand calculation, the shifter's run leaving the switch's cells alone); the
+       sign-off's drc, lvs, pex, lef and rebuilt of both cells and the rows ``boot_low`` and
+       ``boot_prediction``.
    * - L2
-     - The delay chain sets the delay at low supply: at ss_cold and 1.0 V, N2 falls about 115 ns after IN.
+     - The delay chain sets the delay at low supply: at ss_cold and 1.0 V, N2 falls about 115 ns after IN on
+       the schematic of the landed switch.
      - handled, not fixed
-     - The refinement takes the chain's second inverter among its variables (``chain_strength``). It makes
-       the chain slightly slower, not faster (lengths 0.82 and 1.09 um against 0.75 and 1 um), because N2
-       must fall only once BOOT has discharged, and the island's junction at MN2's source is the bound that
-       holds the energy at ff_hot (row 23). With the refined sizes the chain takes 57 to 81% of the delay at
-       1.3 V, and at 1.0 V OUT follows IN within the half-period only at ff_hot (8.1 and 7.9 ns, the chain
-       5.8 and 5.7 ns of them).
-     - ``design/refinement_report.txt`` (the supplies table); the stretch row ``vdd_1v0_switching``,
-       printed at every corner.
+     - The refinement takes the chain's second inverter among its variables (``chain_strength``). The
+       refinement of 8557f90 made it slower than the first cut (lengths 0.82 and 1.09 um against 0.75 and
+       1 um), because N2 must fall only once BOOT has discharged. The refinement of c6c8d76, with the wiring
+       in its loop, started there and made it faster, at 0.45 and 0.6 um. With these sizes the chain takes 52
+       to 76% of the delay at 1.3 V, and at 1.0 V no corner switches within 10 ns: only at ff_hot does OUT
+       follow IN within the half-period (9.19 and 22.40 ns, the chain 4.59 and 4.88 ns of them).
+     - ``design/refinement_report.txt`` (the supplies table of the refinement of c6c8d76); the stretch row
+       ``vdd_1v0_switching``, printed at every corner.
 
 Found while building the shifter
 --------------------------------
@@ -313,23 +331,26 @@ Found while building the shifter
        the schematic, against the design target of 6 pJ.
      - low
      - MN5 at 1 um and MP3 at 2 um in the first cut, where the cycle takes 5.57 to 5.71 pJ. The refinement
-       takes both among its variables and brings them to 0.5 and 1 um, the lower bound of ``driver_scale``:
-       5.51 to 5.69 pJ, with the delays under 3.8 ns at 1.5 V (``design/refinement_report.txt``).
+       takes both among its variables (``driver_scale``). The refinement of 8557f90 brought them to 0.5 and
+       1 um, the lower bound; the refinement of c6c8d76, with the wiring in its loop, widened them to 1.42 and
+       2.83 um, at 6.61 to 6.83 pJ and with the delays under 4.2 ns at 1.5 V on the schematic with the wiring
+       (``design/refinement_report.txt``).
      - ``energy_cycle`` and the delay rows on the schematic.
    * - 15
      - The pull-up must overcome the pull-down and the keeper of its own stage node together.
      - medium
      - The pull-up's width gives twice their current at the worst corner, with BOOT at the target V1
-       (4.95 um against a 0.5/0.5 um pull-down and a 0.42/2 um keeper); the refinement takes 4.83 um. At a
-       quarter of the width the stage still flips at tt and ff_hot, but not in time at ss_cold.
+       (4.95 um against a 0.5/0.5 um pull-down and a 0.42/2 um keeper, the first cut); the refinement of
+       c6c8d76 takes 2.99 um. A quarter of that width, 0.75 um, fails ``delay_to_vnn`` (the fault below,
+       caught in the CI run of a1d4691).
      - the fault ``pullup_quarter_width`` against ``spec:delay_to_vnn``.
    * - 16
-     - At VDD 1.0 V the shifter switches within 10 ns only at ff_hot (6.8 and 7.2 ns). At tt and ss_cold
-       OUT does not follow IN within the half-period, because the switch's delay chain is slow there
-       (second review, L2).
+     - At VDD 1.0 V the shifter with the sizes of c6c8d76 switches within 10 ns at no corner. At tt and
+       ss_cold OUT does not follow IN within the half-period, and at ff_hot it takes 9.19 and 22.40 ns
+       (``design/refinement_report.txt``), because the switch's delay chain is slow there (L2).
      - low
-     - Not fixed. The 1.0 V row is a stretch row; the refinement takes the chain among its variables and
-       makes it slower, not faster (L2).
+     - Not fixed. The 1.0 V row is a stretch row. The refinement takes the chain's second inverter among its
+       variables and shortens it (L2), which is not enough at 1.0 V.
      - the stretch row ``vdd_1v0_switching``, printed.
    * - 17
      - The stage nodes overshoot VDD at each edge and forward-bias the off pull-up's drain, by up to 0.76 V
@@ -337,16 +358,20 @@ Found while building the shifter
        other through its gate, and the pull-up that turns off injects its channel charge into a stage node
        that nothing else holds yet.
      - high
-     - The keepers are 0.42/2 um, and each stage node carries a 5 V NMOS capacitor to VNN (3/1.5 um),
-       inverted while the node is high. The pull-up widens to 4.95 um, because the shorter keeper draws more.
-     - ``stress_5v0`` (5.06 V) and ``junction_forward`` on the schematic.
+     - The keepers are 0.42/2 um, and each stage node carries a 5 V NMOS capacitor to VNN (3/1.5 um in the
+       first cut, 0.75/1.5 um after the refinement of c6c8d76), inverted while the node is high. The first
+       cut's pull-up widens to 4.95 um, because the shorter keeper draws more.
+     - ``stress_5v0`` (at most 4.99 V on the schematic with the wiring, the refinement of c6c8d76; 5.11 V after
+       extraction in the CI run of db0c1a4) and ``junction_forward``.
    * - 18
      - The 100 ps edges of IN kick the drains of the switch's long inverters through their gates: d1 and d2
        went 0.32 to 0.43 V beyond the rails and the third inverter saw 2.08 V between drain and gate.
      - high
      - Each inverter drives a gate several times its own half gate capacitance (inv1 0.42/0.5 um, inv2
-       p 0.42/0.75 and n 0.42/1 um, inv3 p 0.84/0.5 and n 4/0.35 um).
-     - ``stress_1v8`` (1.80 V) and ``junction_forward`` on the schematic.
+       p 0.42/0.75 and n 0.42/1 um in the first cut and 0.42/0.45 and 0.42/0.6 um after the refinement of
+       c6c8d76, inv3 p 0.84/0.5 and n 4/0.35 um).
+     - ``stress_1v8`` (at most 1.71 V on the schematic with the wiring, the refinement of c6c8d76; 1.83 V after
+       extraction in the CI run of db0c1a4) and ``junction_forward``.
    * - 19
      - When IN falls, MN1 stays on with its gate at VSS while N1 is below its threshold, so BOOT cannot
        precharge until N2 has risen and lifted N1. A late N2 keeps the pull-up on against the other side
@@ -354,7 +379,8 @@ Found while building the shifter
      - high
      - N2 rises early, but through the chain's slow path, and MP2 is 3 um wide, so that BOOT stays ahead of
        N1. The trade between this and energy is the refinement's to make.
-     - ``junction_forward`` and ``energy_cycle`` (5.71 pJ) on the schematic.
+     - ``junction_forward`` and ``energy_cycle`` (at most 6.83 pJ on the schematic with the wiring, ss_cold,
+       the refinement of c6c8d76).
    * - 20
      - At power-up at ss_cold, every device is below threshold while VDD ramps through 0.6 V, and N1 rises
        with N2 and BOOT by capacitive division to 0.30 V.
@@ -382,15 +408,18 @@ Found while building the shifter
        discharges into N1 after IN rises.
      - medium
      - The loop holds its forward bias 0.05 V inside the row (0.25 V), the first cut's gap between the two
-       (0.229 V against 0.271 V at ss_cold) with room to spare. The refined point reads 0.250 V in the loop
-       and 0.272 V on the stress bench.
+       (0.229 V against 0.271 V at ss_cold) with room to spare. The point of the refinement of c6c8d76 reads
+       0.250 V in the loop and 0.251 V on the stress bench, both on the schematic with the wiring (ss_cold),
+       and 0.361 V after extraction (row 27).
      - ``junction_forward``; ``tests/test_refine.py`` (the loop's bounds from the rows).
    * - 24
      - Extraction lifts BOOT's low level by about 0.09 V (-1.344 V on the schematic, -1.252 V after
        extraction, ss_cold, first cut), so a loop that held the schematic at Cboost's target of -1.25 V
        would leave ``boot_low`` near its -1.15 V limit after extraction.
      - medium
-     - The loop holds the schematic's level at -1.35 V, 0.10 V below the target.
+     - The first refinement held the schematic's level at -1.35 V, 0.10 V below the target. Since the loop
+       carries the extracted wiring (row 26) it holds Cboost's target of -1.25 V, 0.10 V inside the row's
+       limit (``BOOT_WIRING_V`` is 0 in ``hipnel/refine.py``).
      - ``boot_low`` after extraction in ``signoff run``.
    * - 25
      - A refinement that scaled MN6 with MN5 and MP3 took MN6 to 0.5 um for 0.1 pJ and brought the pump's
@@ -437,3 +466,102 @@ Found while building the shifter
      - ``make refine`` starts from the committed device table, the previous refinement. From there 79
        candidate points found one (``design/refinement_report.txt``).
      - ``design/refinement_report.txt``.
+
+Cases of the fourth review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - E1
+     - The layout build failed at random. A clean-clone CI run of a1d4691 ended in ``SIGNOFF FAIL`` because
+       the build of ``cboost_halved`` stopped on Magic's "writing out-of-date timestamp for
+       sky130_fd_pr__nfet_g5v0d10v5_68MXCR", and two of four plain rebuilds stopped the same way. The
+       shifter's MN6 has the parameters of the switch's MN1, and the kit's generator names a device cell by
+       its parameters, so the shifter's Magic run read the switch's cell back, drew the device into it again
+       and wrote it, with every other cell that it had loaded (``writeall force``). Magic gives a changed
+       cell a new timestamp only when the clock has left the second that the cell already carries, so the
+       write failed whenever both runs fell in one second. The rewrite also dropped the half-lambda grid of
+       the switch's device cells, and the shifter's metal3 halo was read from those cells as 0.635 um where
+       the drawn bottom plate gives 0.640 um.
+     - high
+     - The Magic script places a device whose cell a subcell already uses as it stands, without drawing it
+       again, and writes only the top cell and the device cells that it drew. Magic's messages stay errors.
+       ``lef/hipnel_nls.halo.toml`` now holds 0.640 um, which a KLayout reading of the shifter's GDS gives
+       too (34.945 um of cell height less the plate's top at 34.385 um, from 1.2 um).
+     - ``tests/test_layout.py::test_shifter_run_leaves_the_switch_cells_alone``: both runs under a frozen
+       clock (libfaketime), so that every cell carries the second of the shifter's write. On the script of
+       a1d4691 it failed with the timestamp error in three runs of three; with the fix it passes and the
+       switch's .mag files are unchanged. On a clean clone of 05f088e, ten plain rebuilds (``make netlists
+       layout`` after ``touch design/hipnel_nls.toml``) all passed, and so did one in a ``cp -a`` copy of that
+       clone with a ``.venv`` of its own, whose LEF views and halos equal the committed ones.
+   * - E2
+     - The refinement's loop hangs each net's extracted wiring on that net to VSS, and the schematic's devices
+       carry no diffusion areas. The loop read the power-up peak of N1 as 0.10 V against 0.36 V after
+       extraction, and the slower edge at 1.3 V and ss_cold as 7.8 ns against 9.4 ns.
+     - high
+     - Planned: the loop carries every extracted capacitor between its two nets, the devices carry ``ad``,
+       ``as``, ``pd`` and ``ps``, and the refinement runs in rounds of refine, draw and extract, with the design
+       margins held after extraction.
+     - Not built yet. The work item that makes the refinement see the extraction builds the test (the loop
+       against ``signoff sim`` on the extracted netlist at one committed point, 0.02 V for the forward bias
+       and 5% for the 1.3 V edge) and fills this row in.
+   * - E3
+     - ``junction_forward`` reads 0.361 V at ss_cold after extraction: N1 floats at about 40% of the ramping
+       VDD at power-up and its coupling to VDD lifts it above MN2's source, a 100 ps fall of IN kicks the
+       first inverter's drain 0.333 V below VSS, and the stage nodes on neighbouring tracks kick each other
+       0.306 V above VDD.
+     - high
+     - Planned: the island's deep n-well tied to VSS is evaluated first, then an N2 load, short first
+       inverters and stage tracks that switch in opposite directions kept apart (E6).
+     - Not built yet. The work item that closes the rows after extraction builds it: ``junction_forward`` at
+       every corner and crossing, and the power-up peak of N1 in the refinement's loop.
+   * - E4
+     - 35 of the 40 CI samples switch within 10 ns at 1.3 V and ss_cold after extraction (170 of 200 in a
+       longer run). Every failure is the delay to VSS, and the chain from IN to N2 is 62% of the edge.
+     - high
+     - Planned: the slowest of the 40 samples is held at 8.5 ns after extraction as a design margin.
+     - Not built yet. ``low_vdd_switching`` runs in CI and stands in ``signoff/pending``; the work item that
+       closes the rows after extraction builds the margin and a 200-sample run at each review.
+   * - E5
+     - The committed sizes do not switch at 1.3 V at sf, -40 C with either passives, a crossing that the
+       plan's pairing of temperatures and passives left out. In the kit's parameters sf has the fast NMOS
+       and the slow PMOS.
+     - high
+     - Planned: every process at -40 C and 125 C, each with low and high passives, at 1.5 V and 1.3 V, on
+       each refinement round's extracted netlist, and the worst 1.3 V crossing as a corner of the loop.
+     - Not built yet. The work item of the corner-crossing sweep builds ``doc/crossings.md`` and the pending
+       rows of the failing crossings; the work item that closes the rows keeps them as corners.
+   * - E6
+     - The trial that met every binding row after extraction at the three corners read ``junction_forward``
+       0.326 V and 7.86 pJ at sf, -40 C, and did not switch at 1.3 V there.
+     - high
+     - Planned: the N2 hold capacitor and the third inverter become refinement variables, the power-up peak
+       is in the loop, and the deep n-well tied to VSS is evaluated against them.
+     - Not built yet. The work item that closes the rows after extraction builds it: the transient and standby
+       benches at three corners and the worst crossing on each round's extraction, with the design margins.
+   * - E7
+     - Each corner kept from the crossings adds up to 160 s of spec and 314 s of faults, because each
+       simulating fault reruns its row at every corner.
+     - medium
+     - Planned: a simulating fault aims at a project row that holds the same limit at the one corner where
+       the fault is caught, and failing crossings are merged into as few kept corners as possible.
+     - Not built yet. The work item that closes the rows after extraction builds it, with ``.ci/run`` step
+       times before and after each kept corner.
+   * - E8
+     - ``wiring.annotate`` leaves out, without an error, any net that the schematic does not name
+       (``tests/test_wiring.py`` asserts it), cannot place a capacitor between two cells, and loses the
+       capacitance of a net renamed by a new extraction.
+     - medium
+     - Planned: the loop runs a flat netlist with the extraction's net names and every capacitor between its
+       two nets, and a round fails when a capacitor names a net that the loop lacks or when the carried total
+       differs from the extraction's by more than 1%.
+     - Not built yet. The work item that makes the refinement see the extraction builds the cases in
+       ``tests/cases/`` (a renamed net, a capacitor from the second switch's D1 to IN, the conservation
+       check) and fills this row in.

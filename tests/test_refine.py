@@ -416,3 +416,11 @@ def test_the_end_views_carry_the_wiring_and_the_table_given(tmp_path):
     assert "Cwire_out out vss 7e-15" in (views / "cells" / "hipnel_nls.spice").read_text()
     assert "Cwire_n1 n1 vss 1.5e-14" in (views / "cells" / "hipnel_bootsw.spice").read_text()
     assert (views / "benches" / "standby.sp").is_file() and (views / "benches" / "bootstrap.sp").is_file()
+
+
+def test_a_table_refined_over_itself_names_its_previous_version(tmp_path):
+    table = tmp_path / "table.toml"
+    first = refine.header(table, table, tmp_path / "report.txt", tmp_path / "wiring.toml")
+    assert "from the sizes of the previous version of the device table and the wiring of" in first
+    other = refine.header(design.FIRST_CUT, table, tmp_path / "report.txt", tmp_path / "wiring.toml")
+    assert "from the sizes of design/first_cut.toml and" in other
