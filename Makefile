@@ -9,7 +9,7 @@ SOURCES := $(wildcard hipnel/*.py)
 VIEWS := cells/hipnel_bootsw.spice cells/hipnel_nls.spice benches/bootstrap.sp benches/standby.sp \
 	lef/hipnel_bootsw.lef lef/hipnel_bootsw.halo.toml lef/hipnel_nls.lef lef/hipnel_nls.halo.toml
 
-.PHONY: all install netlists layout views size refine report hold test test-v1 signoff clean
+.PHONY: all install debian netlists layout views size refine report hold test test-v1 signoff clean
 
 all: signoff
 
@@ -20,6 +20,11 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 install: $(VENV)/installed
+
+# The Debian packages that the tests use beyond the machine's tools: libfaketime for the frozen-clock build
+DEBIAN := faketime
+debian:
+	dpkg -s $(DEBIAN) >/dev/null 2>&1 || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q $(DEBIAN); }
 
 # VIEWS FROM THE DEVICE TABLE
 netlists: install
@@ -53,7 +58,7 @@ hold: install
 	hipnel hold --output design/standby_hold.txt
 
 # CHECKS
-test: netlists layout
+test: debian netlists layout
 	python3 -m pytest -q
 
 test-v1: install

@@ -22,7 +22,8 @@ Every item not met yet is listed in `signoff/pending`.
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine. Each installs what it needs (a virtual environment in `.venv`
-with the Python packages of `pyproject.toml`):
+with the Python packages of `pyproject.toml`, and for `make test` the Debian package `faketime`, whose libfaketime
+runs a test's Magic on a frozen clock, through `apt-get` where `dpkg` does not list it, which needs root):
 
     make          # netlists and layouts from the committed sizes, then signoff run signoff/hipnel.toml
     make test     # the project's tests
@@ -93,7 +94,6 @@ The project needs these on the machine, where they are not installed by the comm
   the folder that holds `sky130A` (`/opt/pdk` on our machines, which `.ci/run` takes when it is unset): the layout
   build reads Magic's `sky130A.magicrc` from there, and the benches the kit's models.
 - Python 3.11 with `venv`, GNU make and patch (Debian packages `python3.11`, `python3.11-venv`, `make`, `patch`).
-- libfaketime (Debian package `faketime`), with which a test of the layout build runs Magic on a frozen clock.
 
 The Python packages are numpy, scipy, sympy, jinja2, spicelib and pytest, all taken from PyPI as named.
 
