@@ -7,9 +7,9 @@ TABLE := design/hipnel_nls.toml
 LAYOUTS := build/gds/hipnel_bootsw.gds build/gds/hipnel_nls.gds
 SOURCES := $(wildcard hipnel/*.py)
 VIEWS := cells/hipnel_bootsw.spice cells/hipnel_nls.spice benches/bootstrap.sp benches/standby.sp \
-	lef/hipnel_bootsw.lef lef/hipnel_bootsw.halo.toml lef/hipnel_nls.lef lef/hipnel_nls.halo.toml
+	lef/hipnel_bootsw.lef lef/hipnel_bootsw.halo.toml lef/hipnel_nls.lef lef/hipnel_nls.halo.toml signoff/crossings.toml
 
-.PHONY: all install debian netlists layout views size refine report hold test test-v1 signoff clean
+.PHONY: all install debian netlists layout views size refine report hold crossings test test-v1 signoff clean
 
 all: signoff
 
@@ -29,6 +29,7 @@ debian:
 # VIEWS FROM THE DEVICE TABLE
 netlists: install
 	hipnel netlist
+	hipnel crossings config --output build/signoff/crossings.toml
 
 layout: $(LAYOUTS)
 
@@ -56,6 +57,14 @@ report: install
 
 hold: install
 	hipnel hold --output design/standby_hold.txt
+
+# THE CORNER CROSSINGS (not part of the default build): the transient and levels benches at the 40 crossings of
+# signoff/crossings.toml and the stress bench at the 20 at 1.5 V, on the extracted shifter, through signoff sim on all
+# cores but one, and doc/crossings.md from the spec/values.csv that it leaves
+JOBS := $(shell n=$$(nproc); echo $$(( n > 1 ? n - 1 : 1 )))
+
+crossings: netlists layout
+	hipnel crossings sweep -j $(JOBS)
 
 # CHECKS
 test: debian netlists layout

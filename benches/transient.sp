@@ -15,7 +15,8 @@ run
 write transient.raw v(in) v(out) v(vdd) v(vnn) i(vsupply) i(vneg)
 
 * DELAYS, 50% OF IN TO 50% OF OUT, BOTH CYCLES
-* An edge of OUT that never comes keeps the whole half-period, 50 ns, the longest delay this bench can see.
+* An edge of OUT that never comes keeps the whole half-period, 50 ns. One that comes only after a later IN edge reads
+* the time from its own IN edge, more than 50 ns (113 ns at sf_m40_capl_1v3 in the sweep of doc/crossings.md).
 let in_half = v(vdd)[0]/2
 let out_half = v(vnn)[0]/2
 let vnn_first = 50e-9

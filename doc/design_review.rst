@@ -536,8 +536,18 @@ Cases of the fourth review
      - high
      - Planned: every process at -40 C and 125 C, each with low and high passives, at 1.5 V and 1.3 V, on
        each refinement round's extracted netlist, and the worst 1.3 V crossing as a corner of the loop.
-     - Not built yet. The work item of the corner-crossing sweep builds ``doc/crossings.md`` and the pending
-       rows of the failing crossings; the work item that closes the rows keeps them as corners.
+     - ``make crossings`` (``hipnel crossings sweep``): ``signoff sim`` of the transient and levels benches at
+       the 40 crossings of ``signoff/crossings.toml`` and of the stress bench at the 20 at 1.5 V, on the
+       extracted shifter, and ``doc/crossings.md`` from the ``spec/values.csv`` that it leaves. The sweep named
+       in ``doc/crossings.md`` found 25 of the 40 crossings failing: sf at -40 C and 1.3 V stops switching with
+       either passives, ss at -40 C, high passives and 1.3 V switches in 10.12 ns, every 1.5 V crossing reads
+       ``junction_forward`` 0.322 to 0.376 V, and tt and ff at -40 C, low passives and 1.3 V read 8.015 and
+       8.131 pJ. Each has a ``crossing:`` row in ``signoff/pending`` with its figure and cause, for the work item
+       that closes the rows, which keeps them as corners. ``tests/test_crossings.py``: a missing and a garbled
+       ``values.csv``, a crossing that the table lacks, a figure just past its limit, a delay of zero and a
+       crossing that never switched, the worst-first order in both orders, the kit's shifts of sf against the
+       parameter file, one crossing's delays against a crossing detection on its raw file, and a pending row for
+       each failing crossing.
    * - E6
      - The trial that met every binding row after extraction at the three corners read ``junction_forward``
        0.326 V and 7.86 pJ at sf, -40 C, and did not switch at 1.3 V there.

@@ -3,7 +3,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import ROOT, bootstrap, design, kit, ngspice, refine, sizing, spice, standby, wiring
+from . import ROOT, bootstrap, crossings, design, kit, ngspice, refine, sizing, spice, standby, wiring
 
 
 def netlist(arguments):
@@ -53,6 +53,25 @@ def wired(arguments):
     print(spice.shown(wiring.WIRING))
 
 
+def crossings_config(arguments):
+    print(spice.shown(spice.write(arguments.output, crossings.config_text())))
+
+
+def crossings_sweep(arguments):
+    judged, seconds = crossings.run(arguments.jobs, output=arguments.output)
+    failing = [verdict for verdict in judged if verdict.fails]
+    print(f"{len(judged)} crossings in {seconds:.0f} s, {len(failing)} failing"
+          + (f": {', '.join(verdict.crossing.name for verdict in crossings.worst_first(failing))}" if failing else ""))
+    print(spice.shown(arguments.output))
+
+
+def crossings_document(arguments):
+    judged = crossings.written(arguments.output)
+    failing = [verdict for verdict in judged if verdict.fails]
+    print(f"{len(judged)} crossings, {len(failing)} failing")
+    print(spice.shown(arguments.output))
+
+
 def layout(arguments):
     from . import layout as drawing
     drawing.build_all(table=arguments.table)
@@ -89,11 +108,24 @@ def main(argv=None):
     held = command("hold", "largest hold resistance of the stopped pump at every corner")
     held.add_argument("--output")
     held.set_defaults(run=hold)
+    crossed = command("crossings", "the corner crossings of the extracted shifter").add_subparsers(dest="action",
+                                                                                                   required=True)
+    configured = crossed.add_parser("config", help="the configuration with the crossings as corners")
+    configured.add_argument("--output", default=crossings.CONFIG)
+    configured.set_defaults(run=crossings_config)
+    swept = crossed.add_parser("sweep", help="signoff sim at every crossing, then the document from what it leaves")
+    swept.add_argument("-j", "--jobs", type=int, default=crossings.workers_default(),
+                       help="cores for signoff sim (default: all but one)")
+    swept.add_argument("--output", default=crossings.DOCUMENT)
+    swept.set_defaults(run=crossings_sweep)
+    documented = crossed.add_parser("document", help="the document again from the last sweep, as its record names it")
+    documented.add_argument("--output", default=crossings.DOCUMENT)
+    documented.set_defaults(run=crossings_document)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
     except (design.DesignError, kit.KitError, bootstrap.BootstrapError, sizing.SizingError, ngspice.SimulationError,
-            refine.RefineError, ValueError) as error:
+            refine.RefineError, crossings.CrossingError, ValueError) as error:
         print(f"hipnel {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -234,3 +234,19 @@ def mim(passives, kit="sky130A"):
     path = models_folder(kit) / f"parameters_cap_{passives}.spice"
     table = parameters(path)
     return Mim(_read(path, table, "sw_cap_mim_ca"), _read(path, table, "sw_cap_mim_dw"))
+
+
+# PROCESS SECTIONS: THE SHIFT OF EACH DEVICE
+# The devices of the shifter and its switch, and the switches of a process section that move them
+FETS = ("nfet_g5v0d10v5", "pfet_g5v0d10v5", "nfet_01v8", "pfet_01v8")
+FET_SHIFTS = ("vth0", "u0", "vsat")
+
+
+def shifts(process, kit="sky130A", devices=FETS):
+    """What the kit's section of the process does to each device, at full corner shift: the threshold switch sw_vth0
+    (V, added to delvto, so that a negative one lowers an NMOS threshold and deepens a PMOS one) and the mobility and
+    saturation velocity switches sw_u0 and sw_vsat (factors): {device: {switch: Value}}."""
+    path = models_folder(kit) / f"parameters_fet_{process}.spice"
+    table = parameters(path)
+    return {device: {name: _read(path, table, f"sw_{name}_sky130_fd_pr__{device}") for name in FET_SHIFTS}
+            for device in devices}

@@ -15,6 +15,7 @@ import numpy
 import scipy.optimize
 
 from . import ROOT, bootstrap, design, kit, measure, ngspice, operating, sizing, spice, stress, wiring
+from . import values as values_file
 
 CELL = design.SHIFTER
 BUDGET = 100                # candidate points, at most
@@ -580,23 +581,9 @@ def simulate(command, folder):
 def read_values(path):
     """spec/values.csv of a signoff sim run, as {row: {where: value}}."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise RefineError(f"{path}: {error.strerror or error}") from None
-    lines = text.splitlines()
-    if not lines or [word.strip() for word in lines[0].split(",")][:3] != ["row", "where", "value"]:
-        raise RefineError(f"{path}: no header 'row,where,value,...'")
-    found = {}
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split(",")
-        try:
-            value = float(words[2])
-        except (IndexError, ValueError):
-            raise RefineError(f"{path}, line {number}: cannot read {line!r}") from None
-        if not words[0] or not words[1] or not math.isfinite(value):
-            raise RefineError(f"{path}, line {number}: cannot read {line!r}")
-        found.setdefault(words[0], {})[words[1]] = value
-    return found
+        return values_file.read(path)
+    except values_file.ValuesError as error:
+        raise RefineError(str(error)) from None
 
 
 def read_samples(values, folder, row=LOW_VDD_ROW):

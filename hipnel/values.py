@@ -1,0 +1,35 @@
+"""What `signoff sim` leaves in spec/values.csv: a value of each row at each point that it ran."""
+import math
+from pathlib import Path
+
+
+class ValuesError(Exception):
+    pass
+
+
+def read(path, netlist=None):
+    """spec/values.csv of a signoff sim run, as {row: {where: value}}; where a netlist is named ("layout" for the
+    extracted one, "schematic"), every value must have been taken on it."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValuesError(f"{path}: {error.strerror or error}") from None
+    lines = text.splitlines()
+    header = [word.strip() for word in lines[0].split(",")] if lines else []
+    if header[:3] != ["row", "where", "value"]:
+        raise ValuesError(f"{path}: no header 'row,where,value,...'")
+    if netlist is not None and "netlist" not in header:
+        raise ValuesError(f"{path}: no column 'netlist'")
+    found = {}
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split(",")
+        try:
+            value = float(words[2])
+        except (IndexError, ValueError):
+            raise ValuesError(f"{path}, line {number}: cannot read {line!r}") from None
+        if not words[0] or not words[1] or not math.isfinite(value):
+            raise ValuesError(f"{path}, line {number}: cannot read {line!r}")
+        if netlist is not None and (len(words) != len(header) or words[header.index("netlist")].strip() != netlist):
+            raise ValuesError(f"{path}, line {number}: not taken on the {netlist} netlist: {line!r}")
+        found.setdefault(words[0], {})[words[1]] = value
+    return found
