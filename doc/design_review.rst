@@ -542,7 +542,7 @@ Cases of the fourth review
        in ``doc/crossings.md`` found 25 of the 40 crossings failing: sf at -40 C and 1.3 V stops switching with
        either passives, ss at -40 C, high passives and 1.3 V switches in 10.12 ns, every 1.5 V crossing reads
        ``junction_forward`` 0.322 to 0.376 V, and tt and ff at -40 C, low passives and 1.3 V read 8.015 and
-       8.131 pJ. Each has a ``crossing:`` row in ``signoff/pending`` with its figure and cause, for the work item
+       8.131 pJ. Each has a row ``build:study:corner_crossings:NAME`` in ``signoff/pending`` with its figure and cause, for the work item
        that closes the rows, which keeps them as corners. ``tests/test_crossings.py``: a missing and a garbled
        ``values.csv``, a crossing that the table lacks, a figure just past its limit, a delay of zero and a
        crossing that never switched, the worst-first order in both orders, the kit's shifts of sf against the

@@ -226,9 +226,9 @@ def committed_rows():
 def test_every_failing_crossing_of_the_document_has_its_pending_row():
     failing = {name for name, row in committed_rows().items() if row["state"] not in ("holds", "near a limit")}
     pending = (ROOT / "signoff" / "pending").read_text()
-    listed = set(re.findall(r"^crossing:(\S+)", pending, re.M))
+    listed = set(re.findall(r"^build:study:corner_crossings:(\S+)", pending, re.M))
     assert listed == failing
-    assert bool(failing) == bool(re.search(r"^build:study:corner_crossings\b", pending, re.M))
+    assert bool(failing) == bool(re.search(r"^build:study:corner_crossings\s", pending, re.M))
 
 
 @pytest.mark.ngspice
@@ -260,3 +260,9 @@ def test_a_sweep_without_its_record_or_with_a_garbled_one_fails(tmp_path):
     with pytest.raises(crossings.CrossingError, match="cannot read the record"):
         crossings.written(tmp_path / "crossings.md", tmp_path)
     assert not (tmp_path / "crossings.md").exists()
+
+
+@pytest.mark.parametrize("energy, delay, least", [(7.9, 9.5, "energy_cycle"), (7.6, 9.9, "delay_to_vnn")])
+def test_the_least_margin_of_a_crossing_in_both_orders(tmp_path, energy, delay, least):
+    verdict = judged(tmp_path, {"tt_125_capl_1v3": {"energy_cycle": energy, "delay_to_vnn": delay}})["tt_125_capl_1v3"]
+    assert verdict.least.row == least and verdict.near
