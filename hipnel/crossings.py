@@ -97,16 +97,13 @@ def sweep(workers, config=CONFIG, folder=SWEEP):
     runs = commands(workers, config, folder)
     began = time.monotonic()
     for command, out in runs:
-        out.parent.mkdir(parents=True, exist_ok=True)
-        log = out.parent / f"{out.name}.log"
         try:
-            done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        except FileNotFoundError:
-            raise CrossingError(f"{command[0]} is not on PATH, so the sweep cannot run") from None
-        log.write_text(done.stdout + done.stderr)
-        if done.returncode not in (0, 1):
-            raise CrossingError(f"`{' '.join(command)}` exited with {done.returncode} (see {log}): "
-                                f"{done.stderr.strip()[-300:] or 'it printed no reason'}")
+            code, _, stderr, log = values_file.run(command, out, "the sweep")
+        except values_file.ValuesError as error:
+            raise CrossingError(str(error)) from None
+        if code not in (0, 1):
+            raise CrossingError(f"`{' '.join(command)}` exited with {code} (see {log}): "
+                                f"{stderr.strip()[-300:] or 'it printed no reason'}")
     return runs, time.monotonic() - began
 
 

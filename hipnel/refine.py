@@ -7,7 +7,6 @@ import dataclasses
 import math
 import os
 import re
-import subprocess
 import time
 from pathlib import Path
 
@@ -564,17 +563,14 @@ def simulate(command, folder):
     """A signoff sim command run from the project's root, writing into the folder, and the figures that it leaves in
     spec/values.csv. Fails with the lines that signoff printed of each row that it did not find met."""
     folder = Path(folder)
-    folder.parent.mkdir(parents=True, exist_ok=True)
-    log = folder.parent / f"{folder.name}.log"
     try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise RefineError(f"{command[0]} is not on PATH, so the end check cannot run") from None
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        said = [line for line in done.stdout.splitlines() if line.startswith("row ") and ", met " not in line]
-        raise RefineError(f"`{' '.join(command)}` exited with {done.returncode} (see {log}): "
-                          + ("; ".join(said) or done.stderr.strip()[-300:] or "it printed no reason"))
+        code, stdout, stderr, log = values_file.run(command, folder, "the end check")
+    except values_file.ValuesError as error:
+        raise RefineError(str(error)) from None
+    if code != 0:
+        said = [line for line in stdout.splitlines() if line.startswith("row ") and ", met " not in line]
+        raise RefineError(f"`{' '.join(command)}` exited with {code} (see {log}): "
+                          + ("; ".join(said) or stderr.strip()[-300:] or "it printed no reason"))
     return read_values(folder / "spec" / "values.csv")
 
 

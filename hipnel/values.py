@@ -1,6 +1,10 @@
-"""What `signoff sim` leaves in spec/values.csv: a value of each row at each point that it ran."""
+"""`signoff sim` run from the project's root, and what it leaves in spec/values.csv: a value of each row at each point
+that it ran."""
 import math
+import subprocess
 from pathlib import Path
+
+from . import ROOT
 
 
 class ValuesError(Exception):
@@ -33,3 +37,17 @@ def read(path, netlist=None):
             raise ValuesError(f"{path}, line {number}: not taken on the {netlist} netlist: {line!r}")
         found.setdefault(words[0], {})[words[1]] = value
     return found
+
+
+def run(command, out, what):
+    """A signoff sim command, whose --out folder is out, run from the project's root, with what it printed kept in
+    out's name with .log beside it: (exit code, stdout, stderr, log). Fails where the command is not on PATH."""
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    log = out.parent / f"{out.name}.log"
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise ValuesError(f"{command[0]} is not on PATH, so {what} cannot run") from None
+    log.write_text(done.stdout + done.stderr)
+    return done.returncode, done.stdout, done.stderr, log

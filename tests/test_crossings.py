@@ -1,6 +1,8 @@
 """The corner-crossing sweep's configuration, its reading of what signoff sim leaves, its verdicts and its document."""
+import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -266,3 +268,34 @@ def test_a_sweep_without_its_record_or_with_a_garbled_one_fails(tmp_path):
 def test_the_least_margin_of_a_crossing_in_both_orders(tmp_path, energy, delay, least):
     verdict = judged(tmp_path, {"tt_125_capl_1v3": {"energy_cycle": energy, "delay_to_vnn": delay}})["tt_125_capl_1v3"]
     assert verdict.least.row == least and verdict.near
+
+
+def fake_signoff(tmp_path, monkeypatch, code):
+    """A signoff on PATH that prints a line and exits with the code given, leaving no values."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "signoff"
+    script.write_text(f"#!{sys.executable}\nimport sys\nprint('row delay_to_vnn, missed')\nsys.exit({code})\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_a_sweep_whose_signoff_exits_with_an_error_fails(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, 2)
+    with pytest.raises(crossings.CrossingError, match="exited with 2"):
+        crossings.sweep(1, folder=tmp_path / "sweep")
+
+
+def test_a_sweep_whose_signoff_misses_rows_goes_on_and_its_missing_values_fail(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, 1)
+    runs, _ = crossings.sweep(1, folder=tmp_path / "sweep")
+    assert [out.name for _, out in runs] == ["vdd_1v5", "vdd_1v3"]
+    assert "row delay_to_vnn, missed" in (tmp_path / "sweep" / "vdd_1v3.log").read_text()
+    with pytest.raises(crossings.CrossingError, match="No such file"):
+        crossings.read([out / "spec" / "values.csv" for _, out in runs])
+
+
+def test_a_sweep_without_signoff_on_path_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(crossings.CrossingError, match="signoff is not on PATH"):
+        crossings.sweep(1, folder=tmp_path / "sweep")
