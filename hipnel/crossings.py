@@ -116,15 +116,17 @@ LOGS = ("post.log", "run.log", "command.log")
 
 def from_logs(spec, crossing, figure):
     """The figure BENCH.NAME as the crossing's run printed it, in the run folder under spec/: (value, log), or
-    (None, None) where no log of the run printed it."""
+    (None, None) where no log of the run printed it or where a log tells of an error or a failed measure, which
+    voids the run."""
     bench, name = figure.split(".", 1)
     folder = Path(spec) / bench / f"{crossing.name}_vdd_{crossing.vdd:g}"
-    for log in LOGS:
-        path = folder / log
-        if path.is_file():
-            printed = ngspice.figures(path.read_text())
-            if name in printed and math.isfinite(printed[name]):
-                return printed[name], path
+    texts = {path: path.read_text() for path in (folder / log for log in LOGS) if path.is_file()}
+    if any(ngspice.FAILURES.search(text) for text in texts.values()):
+        return None, None
+    for path, text in texts.items():
+        printed = ngspice.figures(text)
+        if name in printed and math.isfinite(printed[name]):
+            return printed[name], path
     return None, None
 
 

@@ -163,6 +163,16 @@ def test_a_row_that_values_csv_lacks_is_read_from_the_runs_log(tmp_path):
     assert mark.status == "missed" and mark.why == "read from the run's log" and verdict.fails
 
 
+def test_a_row_is_not_read_from_the_log_of_a_run_that_tells_of_an_error(tmp_path):
+    paths = sweep_files(tmp_path, {"tt_125_caph_1v3": {"delay_agreement": None}})
+    folder = paths[1].parent / "transient" / "tt_125_caph_1v3_vdd_1.3"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("switched = 1\ndelay_disagreement_ps = 0.000\n")
+    (folder / "run.log").write_text("Error: measure  vnn_second  failed\n")
+    found, logged = crossings.read(paths)
+    assert "delay_agreement" not in found["tt_125_caph_1v3"] and not logged
+
+
 def test_a_row_left_without_a_value_does_not_pass(tmp_path):
     verdict = judged(tmp_path, {"fs_125_capl_1v5": {"junction_forward": None}})["fs_125_capl_1v5"]
     assert verdict.fails and verdict.least.row == "junction_forward" and verdict.least.status == "not measured"
