@@ -3,7 +3,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import ROOT, bootstrap, crossings, design, kit, ngspice, refine, sizing, spice, standby, wiring
+from . import ROOT, bootstrap, crossings, design, kit, ngspice, refine, sizing, spice, standby, values, wiring
 
 
 def netlist(arguments):
@@ -57,19 +57,20 @@ def crossings_config(arguments):
     print(spice.shown(spice.write(arguments.output, crossings.config_text())))
 
 
+def crossings_told(judged, output, seconds=None):
+    failing = crossings.worst_first([verdict for verdict in judged if verdict.fails])
+    print(f"{len(judged)} crossings{f' in {seconds:.0f} s' if seconds is not None else ''}, {len(failing)} failing"
+          + (f": {', '.join(verdict.crossing.name for verdict in failing)}" if failing else ""))
+    print(spice.shown(output))
+
+
 def crossings_sweep(arguments):
     judged, seconds = crossings.run(arguments.jobs, output=arguments.output)
-    failing = [verdict for verdict in judged if verdict.fails]
-    print(f"{len(judged)} crossings in {seconds:.0f} s, {len(failing)} failing"
-          + (f": {', '.join(verdict.crossing.name for verdict in crossings.worst_first(failing))}" if failing else ""))
-    print(spice.shown(arguments.output))
+    crossings_told(judged, arguments.output, seconds)
 
 
 def crossings_document(arguments):
-    judged = crossings.written(arguments.output)
-    failing = [verdict for verdict in judged if verdict.fails]
-    print(f"{len(judged)} crossings, {len(failing)} failing")
-    print(spice.shown(arguments.output))
+    crossings_told(crossings.written(arguments.output), arguments.output)
 
 
 def layout(arguments):
@@ -114,7 +115,7 @@ def main(argv=None):
     configured.add_argument("--output", default=crossings.CONFIG)
     configured.set_defaults(run=crossings_config)
     swept = crossed.add_parser("sweep", help="signoff sim at every crossing, then the document from what it leaves")
-    swept.add_argument("-j", "--jobs", type=int, default=crossings.workers_default(),
+    swept.add_argument("-j", "--jobs", type=int, default=values.cores(),
                        help="cores for signoff sim (default: all but one)")
     swept.add_argument("--output", default=crossings.DOCUMENT)
     swept.set_defaults(run=crossings_sweep)

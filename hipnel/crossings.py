@@ -6,7 +6,6 @@ judges nothing here: this module reads the spec/values.csv that it leaves and wr
 import dataclasses
 import json
 import math
-import os
 import subprocess
 import time
 from pathlib import Path
@@ -369,10 +368,6 @@ def commit_named(root=ROOT):
     except (OSError, subprocess.CalledProcessError) as error:
         raise CrossingError(f"git cannot name the commit: {error}") from None
     return f"{head}, with uncommitted changes" if changed else head
-
-
-def workers_default():
-    return max(1, (os.cpu_count() or 2) - 1)
 
 
 RECORD = "run.json"          # the sweep's commit, commands and wall time, in its folder

@@ -5,7 +5,6 @@ margins, at the least energy per cycle at tt, then the end check of the chosen s
 import concurrent.futures
 import dataclasses
 import math
-import os
 import re
 import time
 from pathlib import Path
@@ -707,7 +706,7 @@ def refine(start_table=design.FIRST_CUT, output=design.TABLE, report=REPORT, bud
         return outcome
     text = design.table_text(header(start_table, output, report, wiring_file), chosen.cells,
                              design.islands(start_table))
-    outcome.end = end_check(text, folder / "end", wired, corner_names, workers or max(1, (os.cpu_count() or 2) - 1))
+    outcome.end = end_check(text, folder / "end", wired, corner_names, workers or values_file.cores())
     outcome.seconds = time.monotonic() - began
     spice.write(output, text)
     spice.write(report, report_text(outcome, started(start_table, output), found_bounds))

@@ -1,6 +1,7 @@
 """`signoff sim` run from the project's root, and what it leaves in spec/values.csv: a value of each row at each point
 that it ran."""
 import math
+import os
 import subprocess
 from pathlib import Path
 
@@ -51,3 +52,8 @@ def run(command, out, what):
         raise ValuesError(f"{command[0]} is not on PATH, so {what} cannot run") from None
     log.write_text(done.stdout + done.stderr)
     return done.returncode, done.stdout, done.stderr, log
+
+
+def cores():
+    """The cores that a signoff sim run takes: all but one, so that the machine stays usable."""
+    return max(1, (os.cpu_count() or 2) - 1)
