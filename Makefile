@@ -6,10 +6,12 @@ CONFIG := signoff/hipnel.toml
 TABLE := design/hipnel_nls.toml
 LAYOUTS := build/gds/hipnel_bootsw.gds build/gds/hipnel_nls.gds
 SOURCES := $(wildcard hipnel/*.py)
+# All cores but one, for signoff
+JOBS := $(shell n=$$(nproc); echo $$(( n > 1 ? n - 1 : 1 )))
 VIEWS := cells/hipnel_bootsw.spice cells/hipnel_nls.spice benches/bootstrap.sp benches/standby.sp \
 	lef/hipnel_bootsw.lef lef/hipnel_bootsw.halo.toml lef/hipnel_nls.lef lef/hipnel_nls.halo.toml signoff/crossings.toml
 
-.PHONY: all install debian netlists layout views size refine report hold crossings test test-v1 signoff clean
+.PHONY: all install debian netlists layout extract views size refine report hold crossings test test-v1 signoff clean
 
 all: signoff
 
@@ -45,11 +47,20 @@ views: netlists layout
 size: install
 	hipnel size
 
-# The stress bench among the rows at the end reads the built standby deck.
+# The extracted netlists of the built layouts, which the refinement's loop and its tests read
+EXTRACTED := build/extracted/hipnel_bootsw.spice build/extracted/hipnel_nls.spice
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(LAYOUTS) $(CONFIG)
+	signoff extract $(CONFIG) hipnel_bootsw hipnel_nls --out build/extract
+
+# The refinement in rounds (hipnel/rounds.py), from the built views of the device table: at most ROUNDS rounds of the
+# crossing sweep, the loop, the layout, the extraction and the check after extraction, each in build/refine/roundN/.
+# Where a round's check finds every row met, its table is written over the device table and the views and reports
+# follow it.
+ROUNDS := 3
 refine: netlists layout
-	signoff extract $(CONFIG) hipnel_nls
-	hipnel wiring
-	hipnel refine --start $(TABLE)
+	hipnel refine --rounds $(ROUNDS) -j $(JOBS)
 	$(MAKE) views report hold
 
 report: install
@@ -61,13 +72,12 @@ hold: install
 # THE CORNER CROSSINGS (not part of the default build): the transient and levels benches at the 40 crossings of
 # signoff/crossings.toml and the stress bench at the 20 at 1.5 V, on the extracted shifter, through signoff sim on all
 # cores but one, and doc/crossings.md from the spec/values.csv that it leaves
-JOBS := $(shell n=$$(nproc); echo $$(( n > 1 ? n - 1 : 1 )))
 
 crossings: netlists layout
 	hipnel crossings sweep -j $(JOBS)
 
 # CHECKS
-test: debian netlists layout
+test: debian netlists layout extract
 	python3 -m pytest -q
 
 test-v1: install

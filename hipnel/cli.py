@@ -3,7 +3,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import ROOT, bootstrap, crossings, design, kit, ngspice, refine, sizing, spice, standby, values, wiring
+from . import ROOT, bootstrap, crossings, design, kit, ngspice, refine, rounds, sizing, spice, standby, values
 
 
 def netlist(arguments):
@@ -18,14 +18,15 @@ def size(arguments):
 
 
 def refined(arguments):
-    corners = arguments.corners.split(",") if arguments.corners else None
-    outcome = refine.refine(start_table=arguments.start, output=arguments.table, budget=arguments.budget,
-                            corner_names=corners)
-    print(f"{len(outcome.candidates)} candidate points and {outcome.runs} transients, then the end check "
-          f"`{' '.join(outcome.end.command)}`, in {outcome.seconds:.0f} s; "
-          f"candidate {outcome.chosen.number} chosen, {outcome.chosen.objective:.3f} pJ at tt")
-    print(spice.shown(arguments.table))
-    print(spice.shown(refine.REPORT))
+    if Path(arguments.table).resolve() != design.TABLE.resolve():
+        raise rounds.RoundError(f"the rounds start from the built views of {spice.shown(design.TABLE)}, not "
+                                f"{arguments.table}")
+    outcome = rounds.run(arguments.rounds, arguments.budget, arguments.jobs)
+    print(f"{len(outcome.rounds)} round(s) in {outcome.seconds:.0f} s; the rows after extraction "
+          f"{'hold' if outcome.held else 'do not all hold'} with the design margins; round "
+          f"{outcome.chosen.number}'s table written")
+    print(spice.shown(design.TABLE))
+    print(spice.shown(rounds.REPORT))
 
 
 def report(arguments):
@@ -41,16 +42,6 @@ def hold(arguments):
     if arguments.output:
         spice.write(arguments.output, text)
     print(text, end="")
-
-
-def wired(arguments):
-    path = Path(arguments.extracted)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise wiring.WiringError(f"{path}: {error.strerror}") from None
-    spice.write(wiring.WIRING, wiring.text(wiring.read(text), spice.shown(path)))
-    print(spice.shown(wiring.WIRING))
 
 
 def crossings_config(arguments):
@@ -92,17 +83,15 @@ def main(argv=None):
         return commands.add_parser(name, help=text, parents=[after])
 
     command("size", "first-cut sizes into design/first_cut.toml").set_defaults(run=size)
-    improved = command("refine", "the sizes refined over ngspice runs, into the device table")
-    improved.add_argument("--start", default=design.FIRST_CUT, help="device table to start from")
-    improved.add_argument("--budget", type=int, default=refine.BUDGET, help="candidate points, at most")
-    improved.add_argument("--corners", help="corners to run, separated by commas (default: every corner)")
+    improved = command("refine", "the sizes refined in rounds from the device table's built views, into the table")
+    improved.add_argument("--rounds", type=int, default=rounds.ROUNDS, help=f"rounds, at most (1 to {rounds.ROUNDS})")
+    improved.add_argument("--budget", type=int, default=refine.BUDGET, help="candidate points of each round, at most")
+    improved.add_argument("-j", "--jobs", type=int, default=values.cores(),
+                          help="cores for signoff (default: all but one)")
     improved.set_defaults(run=refined)
     built = command("netlist", "schematics and benches from the device table, under build/")
     built.set_defaults(run=netlist)
     command("layout", "Magic layouts from the floorplans and the device table").set_defaults(run=layout)
-    extracted = command("wiring", "the extracted shifter's wiring, into design/wiring.toml")
-    extracted.add_argument("--extracted", default=wiring.EXTRACTED, help="netlist written by signoff extract")
-    extracted.set_defaults(run=wired)
     told = command("report", "equation (1) at every corner, with what was read from the kit")
     told.add_argument("--output")
     told.set_defaults(run=report)

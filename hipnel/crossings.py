@@ -77,8 +77,9 @@ def config_text():
 
 
 # THE SWEEP
-def commands(workers, config=CONFIG, folder=SWEEP):
-    """The signoff sim runs of the sweep, one for each supply: (command, its --out folder)."""
+def commands(workers, config=CONFIG, folder=SWEEP, defines=()):
+    """The signoff sim runs of the sweep, one for each supply, with the [vars] entries given as NAME=VALUE: (command,
+    its --out folder)."""
     runs = []
     for vdd in SUPPLIES:
         chosen = [crossing for crossing in crossings() if crossing.vdd == vdd]
@@ -86,14 +87,14 @@ def commands(workers, config=CONFIG, folder=SWEEP):
         command = ["signoff", "sim", str(spice.shown(config)), *chosen[0].benches, "--corner",
                    ",".join(crossing.name for crossing in chosen), "--at", f"vdd={vdd:g}", "--samples", "0",
                    "-j", str(workers), "--out", str(spice.shown(out))]
-        runs.append((command, out))
+        runs.append((command + [word for define in defines for word in ("-D", define)], out))
     return runs
 
 
-def sweep(workers, config=CONFIG, folder=SWEEP):
+def sweep(workers, config=CONFIG, folder=SWEEP, defines=()):
     """Runs the sweep from the project's root. signoff sim exits with 1 when a row is missed, which a crossing may
     do; any other exit stops the sweep, and so does a values.csv that lacks a figure, when the document is read."""
-    runs = commands(workers, config, folder)
+    runs = commands(workers, config, folder, defines)
     began = time.monotonic()
     for command, out in runs:
         try:
@@ -373,10 +374,10 @@ def commit_named(root=ROOT):
 RECORD = "run.json"          # the sweep's commit, commands and wall time, in its folder
 
 
-def run(workers, output=DOCUMENT, config=CONFIG, folder=SWEEP):
+def run(workers, output=DOCUMENT, config=CONFIG, folder=SWEEP, defines=()):
     """The sweep, its record, then the document from what it left: (verdicts, seconds)."""
     commit = commit_named()
-    runs, seconds = sweep(workers, config, folder)
+    runs, seconds = sweep(workers, config, folder, defines)
     record = {"commit": commit, "seconds": round(seconds, 1),
               "runs": [{"command": command, "out": str(spice.shown(out))} for command, out in runs]}
     (Path(folder) / RECORD).write_text(json.dumps(record, indent=1) + "\n")

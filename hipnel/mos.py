@@ -4,6 +4,20 @@ from . import design
 from .geometry import CONTACT, SIZE_GRID, LayoutError, Rect, snap
 
 GATE_TO_DIFF_CONTACT = 0.145  # channel edge to the centre of the contact column
+DIFF_COLUMN = 2 * GATE_TO_DIFF_CONTACT  # a contact column's diffusion, from the gate edge to the next gate or the end
+
+
+def role(index):
+    """The terminal of the contact column at index, counted from the left: the drain first, then alternating."""
+    return "d" if index % 2 == 0 else "s"
+
+
+def diffusion(nf, terminal):
+    """The area (um^2) and perimeter (um) of the drain or source ('d' or 's') of a device of nf fingers, as Magic
+    extracts them, each as (per um of the device's width, fixed part). Every column adds DIFF_COLUMN * w / nf to
+    the area and 2 * (DIFF_COLUMN + w / nf) to the perimeter."""
+    columns = sum(role(index) == terminal for index in range(nf + 1))
+    return (columns * DIFF_COLUMN / nf, 0.0), (2 * columns / nf, 2 * columns * DIFF_COLUMN)
 
 
 @dataclasses.dataclass
@@ -70,8 +84,7 @@ class Mos:
 
     def columns(self):
         """The contact columns, left to right, as (x, 'd' or 's')."""
-        return [(self.x - self.contact_x + index * self.pitch, "d" if index % 2 == 0 else "s")
-                for index in range(self.nf + 1)]
+        return [(self.x - self.contact_x + index * self.pitch, role(index)) for index in range(self.nf + 1)]
 
     def pad(self, x):
         """The metal1 strip on the contact column at x."""

@@ -1,6 +1,7 @@
-"""The refinement, the second step of the sizing (architecture, section "Sizing"; design review, R3): scipy.optimize
-over ngspice runs of the schematic benches at every corner, until every bound of the loop holds with the design
-margins, at the least energy per cycle at tt, then the end check of the chosen sizes by `signoff sim`."""
+"""The refinement, the second step of the sizing (architecture, section "Sizing"; design review, R3, E2 and E8):
+scipy.optimize over ngspice runs of the shifter as its latest extraction sees it, at the corners of the
+specification and at the worst crossing at 1.3 V, until every bound of the loop holds, at the least energy per cycle
+at tt. `hipnel.rounds` runs it in rounds with the layout drawn and checked after extraction by `signoff sim`."""
 
 import concurrent.futures
 import dataclasses
@@ -12,23 +13,22 @@ from pathlib import Path
 import numpy
 import scipy.optimize
 
-from . import ROOT, bootstrap, design, kit, measure, ngspice, operating, sizing, spice, stress, wiring
-from . import values as values_file
+from . import ROOT, bootstrap, design, flat, kit, measure, ngspice, operating, sizing, spice, stress
 
 CELL = design.SHIFTER
 BUDGET = 100                # candidate points, at most
 GRID = 0.01                 # um, the grid of every drawn size
-REPORT = ROOT / "design" / "refinement_report.txt"
-CONFIG = ROOT / "signoff" / "hipnel.toml"
 TRANSIENT = ROOT / "benches" / "transient.sp"
+POWERUP = ROOT / "benches" / "powerup.sp"
 
-# DESIGN MARGINS (architecture, section "Sizing") AND THE POINTS OF THE LOOP
+# DESIGN TARGETS OF THE LOOP AND DESIGN MARGINS AFTER EXTRACTION (architecture, section "Sizing")
 DELAY_NS = 5.0
-# The loop's benches carry the extracted wiring as capacitance to VSS, which gives 0.64 pJ less than the extracted
-# shifter at tt (7.80 against 8.44 pJ for the sizes of the first layout); the bound keeps 1 pJ below the row's limit.
-ENERGY_PJ = 7.0
 STATIC_NA = 20.0
 PEAK_5V0_V = 5.2
+FORWARD_V = 0.27            # junction_forward, every corner and crossing
+SAMPLES_NS = 8.5            # the slowest of the 40 samples at 1.3 V, ss_cold
+CROSSING_NS = 9.0           # the slower edge at the worst crossing at 1.3 V
+ENERGY_PJ = 7.2             # energy per cycle, every corner
 LOW_VDD = 1.3               # the 1.3 V point of low_vdd_switching, at its corner
 STRETCH_VDD = 1.0           # the stretch row vdd_1v0_switching
 # COBYQA's trust region on the unit cube of the variables: its first radius, and the radius at which it stops, about
@@ -37,19 +37,15 @@ FIRST_RADIUS = 0.25
 LAST_RADIUS = 0.005
 NO_EDGE_NS = 50.0           # the transient bench's half-period: the delay of an OUT edge that never comes
 LOW_VDD_ROW = "low_vdd_switching"
-# The extracted switch held BOOT's low level about 0.09 V above its schematic (-1.344 V against -1.252 V at ss_cold,
-# signoff run of the first cut). The loop now carries the extracted wiring of N1, N2 and the chain, so it holds
-# BOOT at Cboost's target of -1.25 V, 0.10 V inside the row's limit. With 0.05 V more, no point held this bound,
-# the forward bias and the 1.3 V delay together (two searches of 60 and 100 points).
-BOOT_WIRING_V = 0.0
 # The stress bench starts each edge from BOOT and N1 at leaked levels as well, which forward-biases the junctions
 # further than the loop's transient does: 0.271 V against 0.229 V at ss_cold for the first cut, and 0.322 V against
-# 0.300 V at ff_hot for the first search without this margin. The loop holds its forward bias this far inside the
-# row's limit.
+# 0.300 V at ff_hot for the first search without this margin (both on the schematic). The loop holds its transient's
+# forward bias this far inside the design margin; the power-up peak of N1 runs in the loop itself.
 FORWARD_MARGIN_V = 0.05
-# With the wiring in the loop, a point at 8.5 ns at 1.3 V (ss_cold) had samples 1 and 32 of the 40 past the 10 ns of
-# the row, so the loop holds the slower edge this far inside it.
-LOW_VDD_MARGIN_NS = 2.0
+# The loop runs the 1.3 V point at ss_cold without mismatch. The 40 samples of the sign-off at a1d4691 spread their
+# slower edge from 8.69 to 10.87 ns about a median of about 9.6 ns, so the slowest lay about 1.2 ns above the middle;
+# the loop holds the nominal edge this far inside the margin on the slowest sample.
+SPREAD_NS = 1.2
 
 
 class RefineError(Exception):
@@ -125,7 +121,7 @@ def snap(value):
 
 
 # The bounds keep every device within what the layout draws: widths from the kit's least (0.42 um) to 8 um, Cboost
-# from 6 to 12 um a side, the chain's lengths from 0.38 to 1.33 um.
+# from 6 to 12 um a side, the chain's lengths from 0.38 to 1.33 um, the third PMOS from 0.42 to 2.52 um.
 VARIABLES = (
     Variable("pullup_ratio", "stage pull-up width over the stage pull-down width", 4.0, 16.0, CELL, ("pullup",),
              "ratio", "pulldown"),
@@ -140,6 +136,9 @@ VARIABLES = (
     Variable("cboost_side", "Cboost's side (um)", 6.0, 12.0, bootstrap.CELL, ("cboost",), "side"),
     Variable("chain_strength", "the delay chain's second inverter, first-cut length over length", 0.75, 2.0,
              bootstrap.CELL, ("inv2p", "inv2n"), "strength"),
+    # The third inverter's PMOS charges N2, and with it Cboost, after a hold (design review, E5).
+    Variable("inv3p_scale", "the delay chain's third PMOS width over its first cut", 0.5, 3.0, bootstrap.CELL,
+             ("inv3p",), "scale"),
 )
 
 
@@ -195,29 +194,40 @@ def limit(found, name):
     return row.get("max", row.get("min"))
 
 
-def bounds(limits=kit.LIMITS):
-    """The bounds of the loop: the design targets, the rows that the transient bench also gives at their limits, the
-    Cboost target, and the 1.3 V point."""
+def bounds(limits=kit.LIMITS, crossing=None):
+    """The bounds of the loop: the design targets and the rows that the transient bench also gives, at the
+    specification's corners; the design margins after extraction on the forward bias and the power-up peak of N1
+    at every corner and at the crossing; the 1.3 V point at the low supply row's corner; switching and the slower edge
+    at the crossing (a name), where one is given."""
     found = rows(limits)
     low_corners = tuple(found.get(LOW_VDD_ROW, {}).get("corners", ()))
     if not low_corners:
         raise RefineError(f"the specification names no corner for {LOW_VDD_ROW}")
-    return (
-        Bound("delay_to_vnn_ns", "max", DELAY_NS, "design target"),
-        Bound("delay_to_gnd_ns", "max", DELAY_NS, "design target"),
-        Bound("energy_pj", "max", ENERGY_PJ, "design target"),
-        Bound("ivnn_out_vnn_na", "max", STATIC_NA, "design target"),
-        Bound("ivnn_out_gnd_na", "max", STATIC_NA, "design target"),
-        Bound("peak_5v0_v", "max", PEAK_5V0_V, "design target"),
-        Bound("peak_1v8_v", "max", limit(found, "stress_1v8"), "row stress_1v8"),
-        Bound("forward_bias_v", "max", limit(found, "junction_forward") - FORWARD_MARGIN_V,
-              "row junction_forward less the leaked levels' part"),
-        Bound("boot_low_v", "max", bootstrap.TARGET_V1 - BOOT_WIRING_V, "Cboost's target less the wiring's shift"),
+    limit(found, "junction_forward")
+    try:
+        spec = tuple(corner.name for corner in kit.corners(limits))
+    except kit.KitError as error:
+        raise RefineError(str(error)) from None
+    found_bounds = (
+        Bound("delay_to_vnn_ns", "max", DELAY_NS, "design target", spec),
+        Bound("delay_to_gnd_ns", "max", DELAY_NS, "design target", spec),
+        Bound("energy_pj", "max", ENERGY_PJ, "design margin", spec),
+        Bound("ivnn_out_vnn_na", "max", STATIC_NA, "design target", spec),
+        Bound("ivnn_out_gnd_na", "max", STATIC_NA, "design target", spec),
+        Bound("peak_5v0_v", "max", PEAK_5V0_V, "design target", spec),
+        Bound("peak_1v8_v", "max", limit(found, "stress_1v8"), "row stress_1v8", spec),
+        Bound("boot_low_v", "max", bootstrap.TARGET_V1, "Cboost's target", spec),
+        Bound("forward_bias_v", "max", FORWARD_V - FORWARD_MARGIN_V,
+              "margin on junction_forward, less the leaked levels' part"),
+        Bound("powerup_n1_v", "max", FORWARD_V, "margin on junction_forward"),
         Bound("switched", "min", 1, "rows out_vnn_level and out_gnd_level", flag=True),
         Bound("low_vdd_switched", "min", 1, f"row {LOW_VDD_ROW}", low_corners, flag=True),
-        Bound("low_vdd_delay_ns", "max", measure.SWITCH_TIME * 1e9 - LOW_VDD_MARGIN_NS,
-              f"row {LOW_VDD_ROW}, less the spread of its samples", low_corners),
+        Bound("low_vdd_delay_ns", "max", SAMPLES_NS - SPREAD_NS, "margin on the slowest sample, less their spread",
+              low_corners),
     )
+    if crossing:
+        found_bounds += (Bound("slower_ns", "max", CROSSING_NS, "margin at the worst crossing", (crossing,)),)
+    return found_bounds
 
 
 # THE RUNS OF ONE CORNER
@@ -271,73 +281,144 @@ def spice_seconds(text):
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
-class Worker:
-    """One ngspice at one corner, in its own folder, holding one copy of the shifter on the transient bench's
-    circuit with every size and IN's timing as a parameter. Each candidate moves the sizes with alterparam and reset
-    and runs the transient bench, the settling run of the static bench and, where asked, the low supply point."""
+def loop_netlist(netlist, extractions):
+    """The schematic netlist with the shifter made flat under the extraction's net names, and each extracted cell's
+    capacitors ({cell: extracted netlist text}) between the nets that they join."""
+    text = flat.flatten(netlist, CELL)
+    for cell, extraction in extractions.items():
+        text = flat.carry(text, extraction, cell)
+    return text
 
-    def __init__(self, corner, folder, cells, table=design.TABLE, wired=None):
+
+def extractions_of(folder=flat.EXTRACTED, cells=spice.CELLS):
+    """The extracted netlists of the cells that `signoff extract` left in a folder, as {cell: text}."""
+    found = {}
+    for cell in cells:
+        path = flat.extracted(cell, folder)
+        try:
+            found[cell] = path.read_text()
+        except OSError as error:
+            raise RefineError(f"{path}: {error.strerror or error}; `signoff extract` writes it") from None
+    return found
+
+
+# The power-up bench's two copies of the shifter, and the switches whose N1 is watched in each
+POWERUP_COPIES = {"xlow": "powerup_in_low_v", "xhigh": "powerup_in_high_v"}
+SWITCHES = ("xboot1", "xboot2")
+
+
+def powerup_circuit(path=POWERUP):
+    """The power-up bench's title, its circuit without its measures, and its .tran arguments."""
+    text = Path(path).read_text()
+    title, body = text.split("\n", 1)
+    tran = TRAN.search(body)
+    circuit = "".join(line + "\n" for line in body.splitlines()
+                      if not line.strip().lower().startswith((".meas", ".tran")) and line.strip().lower() != ".end")
+    missing = [copy for copy in POWERUP_COPIES if not re.search(rf"^{copy}\s", circuit, re.M | re.I)]
+    if not tran or missing:
+        raise RefineError(f"{path}: no .tran line" if not tran else f"{path}: no copy {', '.join(missing)}")
+    return title, circuit, tran.group(1)
+
+
+def powerup_figures(raw):
+    """The highest level of either switch's N1 in each copy of the power-up run, and the higher of the two (V)."""
+    names = {copy: [f"v({copy}.{switch}_n1)" for switch in SWITCHES] for copy in POWERUP_COPIES}
+    traces = measure.read(raw, [name for found in names.values() for name in found] + ["v(vss)"])
+    figures = {figure: max(float((traces[name] - traces["v(vss)"]).max()) for name in names[copy])
+               for copy, figure in POWERUP_COPIES.items()}
+    figures["powerup_n1_v"] = max(figures.values())
+    return figures
+
+
+class Worker:
+    """One corner, in its own folder, with two ngspice processes: one holds the shifter on the transient bench's
+    circuit with every size and IN's timing as a parameter, beside the bootstrap bench's switch and load; the other
+    holds the power-up bench's circuit. Both carry the loop's netlist (loop_netlist). Each candidate moves the sizes
+    with alterparam and reset and runs the transient bench, the settling run of the static bench where asked, the
+    low supply point where asked, and the power-up ramp."""
+
+    def __init__(self, corner, folder, cells, table=design.TABLE, extractions=None):
         self.corner = corner
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         netlist, self.values = spice.parametric(cells, table)
-        netlist = wiring.annotate(netlist, wired or {})
+        netlist = loop_netlist(netlist, extractions or {})
         load = spice.load_line(pullup=spice.standing(cells)[CELL]["pullup"])
         copy = bootstrap_copy(spice.render("bootstrap.sp.j2", bootstrap.CELL, table, devices=cells[bootstrap.CELL],
                                            load_line=load))
         title, circuit, self.timing, self.arguments, edge = transient_circuit()
         self.settling = {"in_delay": "100n", "in_width": f"{operating.HIGH_UNTIL - 100e-9 - edge:.6g}",
                          "in_period": "10u"}
-        (self.folder / "header.spice").write_text(ngspice.header(corner))
-        (self.folder / "cells.spice").write_text(netlist)
+        header, cells_file = self.folder.resolve() / "header.spice", self.folder.resolve() / "cells.spice"
+        header.write_text(ngspice.header(corner))
+        cells_file.write_text(netlist)
         parameters = " ".join(f"{name}={value}" for name, value in self.timing.items())
         sizes = "\n".join(f".param {name}={value:.6g}" for name, value in self.values.items())
         (self.folder / "refine.sp").write_text(
             f"{title} (refinement at {corner.name}; IN's timing and every size are parameters)\n"
-            f".include header.spice\n.param {parameters}\n{sizes}\n.include cells.spice\n{circuit}"
+            f".include {header}\n.param {parameters}\n{sizes}\n.include {cells_file}\n{circuit}"
             f"* THE BOOTSTRAP BENCH'S SWITCH AND LOAD\n{copy}.end\n")
+        ramp_title, ramp, self.ramp_arguments = powerup_circuit()
+        (self.folder / "powerup.sp").write_text(
+            f"{ramp_title} (refinement at {corner.name}; every size is a parameter)\n"
+            f".include {header}\n{sizes}\n.include {cells_file}\n{ramp}.end\n")
         self.devices = stress.flatten(netlist, CELL, "xdut", PORTS)
         self.runs = 0
-        self.session = ngspice.Session(self.folder)
-        self.session.send(["source refine.sp"])
-        self.loads = 1
+        self.held = {}
+        self.session = self.start("refine.sp")
+        self.ramp = self.start("powerup.sp")
+        self.loads = 2
 
-    def move(self, cells):
-        """The alterparam commands that take the deck from its present sizes to the cells'."""
+    def start(self, deck):
+        session = ngspice.Session(self.folder / Path(deck).stem)
+        self.held[session] = dict(self.values)
+        session.send([f"source {self.folder.resolve() / deck}"])
+        return session
+
+    def move(self, session, cells):
+        """The alterparam commands that take one process's deck from its present sizes to the cells'."""
         values = spice.sizes(cells)
-        changed = [f"alterparam {name}={value:.6g}" for name, value in values.items() if self.values.get(name) != value]
-        self.values = values
+        changed = [f"alterparam {name}={value:.6g}" for name, value in values.items()
+                   if self.held[session].get(name) != value]
+        self.held[session] = values
         return changed
 
-    def run(self, name, vdd, timing, arguments, commands=()):
-        """One transient of the deck at a supply and IN's timing, after the commands that move the sizes."""
+    def run(self, name, vdd, timing, arguments, cells=None, session=None):
+        """One transient of a deck at a supply and IN's timing, with the sizes moved to the cells' where given."""
         self.runs += 1
-        steps = [*commands, f"alterparam vdd={vdd:g}", *(f"alterparam {key}={value}" for key, value in timing.items()),
+        session = session or self.session
+        steps = [*(self.move(session, cells) if cells else []), f"alterparam vdd={vdd:g}",
+                 *(f"alterparam {key}={value}" for key, value in timing.items()),
                  "reset", f"tran {arguments}", f"write {name}.raw", "destroy all"]
-        self.session.send(steps)
-        return self.folder / f"{name}.raw"
+        session.send(steps)
+        return session.folder / f"{name}.raw"
 
-    def transient(self, name, vdd, commands=()):
-        raw = self.run(name, vdd, self.timing, self.arguments, commands)
+    def transient(self, name, vdd, cells=None):
+        raw = self.run(name, vdd, self.timing, self.arguments, cells)
         return transient_figures(raw, self.devices)
 
-    def evaluate(self, cells, low_vdd=False):
+    def evaluate(self, cells, low_vdd=False, static=True):
         """Every figure of the loop at this corner for one candidate."""
-        figures = self.transient("transient", self.corner.vdd, self.move(cells))
-        settle = self.run("settle", self.corner.vdd, self.settling, f"1n {operating.LOW_UNTIL:g} 0 5n")
-        figures.update(static_figures(settle))
+        figures = self.transient("transient", self.corner.vdd, cells)
+        figures["slower_ns"] = max(figures["delay_to_vnn_ns"], figures["delay_to_gnd_ns"])
+        if static:
+            settle = self.run("settle", self.corner.vdd, self.settling, f"1n {operating.LOW_UNTIL:g} 0 5n")
+            figures.update(static_figures(settle))
         if low_vdd:
             at = self.transient("low_vdd", LOW_VDD)
             figures["low_vdd_switched"] = at["switched"]
             figures["low_vdd_delay_ns"] = max(at["delay_to_vnn_ns"], at["delay_to_gnd_ns"])
+        figures.update(powerup_figures(self.run("powerup", self.corner.vdd, {}, self.ramp_arguments, cells,
+                                                self.ramp)))
         return figures
 
     def supply(self, vdd, cells):
         """The transient bench's figures at another supply, with the delay chain's part of each delay."""
-        return self.transient(f"vdd_{vdd:g}", vdd, self.move(cells))
+        return self.transient(f"vdd_{vdd:g}", vdd, cells)
 
     def close(self):
-        self.session.close()
+        for session in self.held:
+            session.close()
 
 
 # FIGURES FROM THE RUNS
@@ -365,7 +446,7 @@ def transient_figures(raw, devices):
     # N2 of the switch that boosts for each edge falls through VDD/2: switch 1 after IN rises, switch 2 after it
     # falls (through the complement of IN).
     chain = {name: edge_delay(time, (traces["v(in)"], half_vdd, edge),
-                              (traces[f"v(xdut.xboot{1 if edge == 'rise' else 2}.n2)"], half_vdd, "fall"), number)
+                              (traces[f"v(xdut.xboot{1 if edge == 'rise' else 2}_n2)"], half_vdd, "fall"), number)
              for name, (edge, number) in measure.DELAYS.items()}
     voltages = {name[2:-1]: wave for name, wave in traces.items() if name.startswith("v(")}
     peaks = stress.peaks(devices, time, voltages)
@@ -450,7 +531,8 @@ def record(candidate):
 def search(evaluate, cells, budget, corners, bounds_, objective_corner="tt", variables=VARIABLES, log=None):
     """COBYQA over the variables, each mapped onto [0, 1] between its bounds, from the given sizes. evaluate(cells)
     returns {corner: {figure: value}}. Each distinct set of sizes on the grid is one candidate point, and the search
-    stops once the budget of points is spent or COBYQA ends. Returns (every candidate, the best)."""
+    stops once the budget of points is spent or COBYQA ends. Returns (every candidate, the chosen one): the feasible
+    one of least objective, or where none is feasible the nearest, whose `feasible` is then false."""
     if not 1 <= budget <= BUDGET:
         raise RefineError(f"a budget of {budget} candidate points is outside 1 to {BUDGET}")
     start = starts(cells, variables)
@@ -502,164 +584,43 @@ def search(evaluate, cells, budget, corners, bounds_, objective_corner="tt", var
                      "disp": False})
     except BudgetSpent:
         pass
-    chosen = best(candidates)
-    if chosen is None:
-        nearest = max(candidates, key=lambda candidate: candidate.worst[1])
-        (corner, figure), margin = nearest.worst
-        raise RefineError(f"the budget of {budget} candidate points ran out without a point that holds every bound; "
-                          f"the nearest, candidate {nearest.number}, misses {figure} at {corner} by {-margin:.3g} of "
-                          f"its bound")
-    return candidates, chosen
+    return candidates, best(candidates) or nearest(candidates)
 
 
-# THE END CHECK
-# `signoff sim` runs these benches on the chosen sizes' schematic with the loop's wiring, and judges their rows
-END_BENCHES = ("levels", "standby", "static", "stress", "bootstrap", "transient")
-# The rows that the report prints from what it leaves, by bench
-END_ROWS = {
-    "levels": ("out_vnn_level", "out_gnd_level"),
-    "standby": ("standby_in_low", "standby_in_high", "restart_in_low", "restart_in_high"),
-    "static": ("static_out_vnn", "static_out_gnd"),
-    "stress": ("stress_1v8", "stress_5v0", "junction_forward"),
-    "bootstrap": ("boot_prediction", "boot_low"),
-    "transient": ("delay_to_vnn", "delay_to_gnd", "delay_agreement", "energy_cycle"),
-}
-SAMPLE = re.compile(r"^(\S+) vdd=(\S+) sample (\d+)$")
+def nearest(candidates):
+    """The candidate whose least margin is greatest, the earlier of two equal ones."""
+    return max(candidates, key=lambda candidate: (candidate.worst[1], -candidate.number))
 
 
-@dataclasses.dataclass
-class EndCheck:
-    command: list           # the signoff sim command line, run from the project's root
-    folder: Path            # its --out folder
-    values: dict            # row: {where: value}, from spec/values.csv
-    samples: dict           # seed: the sample's printed figures
-
-
-def end_views(text, folder, wired):
-    """The chosen sizes' device table, and their schematics and benches with the loop's wiring on each cell's nets,
-    in the folder, where the configuration's [vars] table and views can point: (table, views)."""
-    folder = Path(folder)
-    table = spice.write(folder / "table.toml", text)
-    views = folder / "views"
-    for path, view in spice.views(table).items():
-        cell = Path(path).stem
-        if path.startswith("build/cells/") and cell in wired:
-            view = wiring.annotate(view, {cell: wired[cell]})
-        spice.write(views / Path(path).relative_to("build"), view)
-    return table, views
-
-
-def end_command(folder, table, views, count, workers, corners=None, config=CONFIG, benches=END_BENCHES):
-    """A signoff sim command of the end check, writing into the folder. Without corners each row runs at its own, as
-    in the sign-off."""
-    command = ["signoff", "sim", str(spice.shown(config)), *benches, "--schematic", "--samples", str(count),
-               "-j", str(workers), "--out", str(spice.shown(folder)), "-D", f"views={spice.shown(views)}",
-               "-D", f"table={spice.shown(table)}"]
-    return command + (["--corner", ",".join(corners)] if corners else [])
-
-
-def simulate(command, folder):
-    """A signoff sim command run from the project's root, writing into the folder, and the figures that it leaves in
-    spec/values.csv. Fails with the lines that signoff printed of each row that it did not find met."""
-    folder = Path(folder)
-    try:
-        code, stdout, stderr, log = values_file.run(command, folder, "the end check")
-    except values_file.ValuesError as error:
-        raise RefineError(str(error)) from None
-    if code != 0:
-        said = [line for line in stdout.splitlines() if line.startswith("row ") and ", met " not in line]
-        raise RefineError(f"`{' '.join(command)}` exited with {code} (see {log}): "
-                          + ("; ".join(said) or stderr.strip()[-300:] or "it printed no reason"))
-    return read_values(folder / "spec" / "values.csv")
-
-
-def read_values(path):
-    """spec/values.csv of a signoff sim run, as {row: {where: value}}."""
-    try:
-        return values_file.read(path)
-    except values_file.ValuesError as error:
-        raise RefineError(str(error)) from None
-
-
-def read_samples(values, folder, row=LOW_VDD_ROW):
-    """The figures that each mismatch sample of the row printed, from its run folder: {seed: figures}."""
-    found = {}
-    for where in values.get(row, {}):
-        match = SAMPLE.match(where)
-        if not match:
-            continue
-        corner, vdd, seed = match.groups()
-        log = Path(folder) / "spec" / "transient" / f"{corner}_vdd_{vdd}_sample_{seed}" / "run.log"
-        try:
-            figures = ngspice.figures(log.read_text())
-        except OSError as error:
-            raise RefineError(f"{log}: {error.strerror or error}") from None
-        missing = [name for name in ("delay_to_vnn_ns", "delay_to_gnd_ns") if name not in figures]
-        if missing:
-            raise RefineError(f"{log}: no figure {', '.join(missing)}")
-        found[int(seed)] = dict(figures, switched=values[row][where])
-    return found
-
-
-def end_check(text, folder, wired, corners=None, workers=1, config=CONFIG, limits=kit.LIMITS):
-    """The end check of the chosen sizes: `signoff sim` of END_BENCHES on their schematic with the loop's wiring, the
-    mismatch row at its count of samples. Fails where signoff found a row unmet or left no value of a row that the
-    report prints."""
-    folder = Path(folder)
-    count = int(rows(limits)[LOW_VDD_ROW]["samples"])
-    table, views = end_views(text, folder, wired)
-    command = end_command(folder / "signoff", table, views, count, workers, corners, config)
-    values = simulate(command, folder / "signoff")
-    wanted = corners or [corner.name for corner in kit.corners(limits)]
-    missing = [f"{row} at {corner}" for names in END_ROWS.values() for row in names for corner in wanted
-               if corner not in values.get(row, {})]
-    if missing:
-        raise RefineError(f"signoff sim left no value of {', '.join(missing)}")
-    samples = read_samples(values, folder / "signoff")
-    if len(samples) != count:
-        raise RefineError(f"signoff sim left {len(samples)} samples of {LOW_VDD_ROW}, not {count}")
-    return EndCheck(command, folder / "signoff", values, samples)
-
-
-def sample_delays(samples):
-    """How many samples switched, and the least and the greatest of their slower edges (ns)."""
-    slower = [max(figures["delay_to_vnn_ns"], figures["delay_to_gnd_ns"]) for figures in samples.values()]
-    if not slower:
-        raise RefineError("no mismatch samples")
-    return sum(1 for figures in samples.values() if figures["switched"] == 1), min(slower), max(slower)
-
-
-# THE REFINEMENT
+# THE LOOP
 @dataclasses.dataclass
 class Outcome:
     candidates: list
-    chosen: Candidate
+    chosen: Candidate       # feasible where any candidate was
     start: Candidate
     supplies: dict          # corner: {vdd: figures}
     runs: int               # transients in the corners' ngspice processes
     loads: int
     seconds: float
     budget: int
-    end: EndCheck = None
-    wiring: Path = wiring.WIRING
+    corners: list           # the kit.Corner of each worker
 
 
-def corners_named(names, limits=kit.LIMITS):
-    return [kit.corner(name, limits) for name in names] if names else kit.corners(limits)
+def crossing_corner(crossing, params):
+    """A corner of the kit for a crossing (hipnel.crossings.Crossing), at its supply."""
+    return kit.Corner(crossing.name, crossing.process, crossing.vdd, crossing.temp, crossing.passives, dict(params))
 
 
-def refine(start_table=design.FIRST_CUT, output=design.TABLE, report=REPORT, budget=BUDGET, corner_names=None,
-           folder=ROOT / "build" / "refine", finish=True, log=print, workers=None, wiring_file=wiring.WIRING):
-    """The search from the start table's sizes, then, with finish, the supplies of the chosen sizes in the loop and
-    the end check by `signoff sim`; writes the device table and the report only when the end check passes. Returns
-    the Outcome."""
+def loop(cells, table, extractions, corners, folder, budget=BUDGET, crossing=None, supplies=True, log=print,
+         limits=kit.LIMITS):
+    """The search from the given cells ({cell: {name: Device}}, drawn in the device table given) on the loop's
+    netlist with the extractions, one worker for each corner; the crossing, a name among the corners, runs without
+    the static and low supply runs. With supplies, the chosen sizes then run at 1.3 V and 1.0 V at every corner of
+    the specification. Returns the Outcome."""
     began = time.monotonic()
-    corners = corners_named(corner_names)
     names = [corner.name for corner in corners]
-    found_bounds = bounds()
-    cells = cells_of(start_table)
+    found_bounds = bounds(limits, crossing)
     starts(cells)   # a start outside the bounds fails here, before any ngspice starts
-    wired = wiring.load(wiring_file)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kept = open(folder / "candidates.txt", "w")
@@ -672,13 +633,14 @@ def refine(start_table=design.FIRST_CUT, output=design.TABLE, report=REPORT, bud
             log(text)
 
     low_corners = next(bound.corners for bound in found_bounds if bound.figure == "low_vdd_switched")
-    loop = []
+    workers = []
     try:
-        loop += [Worker(corner, folder / corner.name, cells, start_table, wired) for corner in corners]
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(loop)) as pool:
+        workers += [Worker(corner, folder / corner.name, cells, table, extractions) for corner in corners]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(workers)) as pool:
             def evaluate(moved):
-                runs = {worker.corner.name: pool.submit(worker.evaluate, moved, worker.corner.name in low_corners)
-                        for worker in loop}
+                runs = {worker.corner.name: pool.submit(worker.evaluate, moved, worker.corner.name in low_corners,
+                                                        worker.corner.name != crossing)
+                        for worker in workers}
                 figures = {}
                 for name, run in runs.items():
                     try:
@@ -689,102 +651,19 @@ def refine(start_table=design.FIRST_CUT, output=design.TABLE, report=REPORT, bud
 
             objective = "tt" if "tt" in names else names[0]
             candidates, chosen = search(evaluate, cells, budget, names, found_bounds, objective, log=note)
-            supplies = {}
-            if finish:
+            found_supplies = {}
+            if supplies:
                 for vdd in (LOW_VDD, STRETCH_VDD):
-                    runs = {worker.corner.name: pool.submit(worker.supply, vdd, chosen.cells) for worker in loop}
+                    runs = {worker.corner.name: pool.submit(worker.supply, vdd, chosen.cells) for worker in workers
+                            if worker.corner.name != crossing}
                     for name, run in runs.items():
-                        supplies.setdefault(name, {})[vdd] = run.result()
+                        found_supplies.setdefault(name, {})[vdd] = run.result()
     finally:
-        for worker in loop:
+        for worker in workers:
             worker.close()
         kept.close()
-    outcome = Outcome(candidates, chosen, candidates[0], supplies, sum(w.runs for w in loop),
-                      sum(w.loads for w in loop), 0.0, budget, wiring=Path(wiring_file))
-    if not finish:
-        outcome.seconds = time.monotonic() - began
-        return outcome
-    text = design.table_text(header(start_table, output, report, wiring_file), chosen.cells,
-                             design.islands(start_table))
-    outcome.end = end_check(text, folder / "end", wired, corner_names, workers or values_file.cores())
-    outcome.seconds = time.monotonic() - began
-    spice.write(output, text)
-    spice.write(report, report_text(outcome, started(start_table, output), found_bounds))
-    return outcome
-
-
-def started(start_table, output):
-    """The start of a refinement, as its outputs name it."""
-    start = Path(start_table).resolve()
-    return "the previous version of the device table" if start == Path(output).resolve() else spice.shown(start)
-
-
-def header(start_table, output, report, wiring_file):
-    """The first line of a refined device table."""
-    return (f"Generated by `hipnel refine` (hipnel/refine.py) from the sizes of {started(start_table, output)} and "
-            f"the wiring of {spice.shown(wiring_file)}; {spice.shown(report)} records the run. Refine again rather "
-            f"than edit this file.")
-
-
-# THE REPORT
-def report_text(outcome, source, found_bounds):
-    chosen, start = outcome.chosen, outcome.start
-    corners = list(chosen.figures)
-    bound_cv2 = load_bound()
-    lines = [f"Refinement of the shifter's sizes, written by `hipnel refine` (hipnel/refine.py), starting from the "
-             f"sizes of {source}.", "",
-             f"COBYQA (scipy.optimize) over {len(VARIABLES)} variables, each on [0, 1] between its bounds; budget "
-             f"{outcome.budget} candidate points.",
-             f"Candidate points run: {len(outcome.candidates)}; the chosen one is candidate {chosen.number}.",
-             f"ngspice: one process per corner ({outcome.loads} loads of the deck) ran {outcome.runs} transients, those "
-             f"of the loop and of the supplies; then one signoff sim run, the end check below.",
-             f"Wall time on this machine: {outcome.seconds:.0f} s.",
-             f"The loop and the end check carried the wiring of {spice.shown(outcome.wiring)}, each net's capacitance "
-             f"to VSS.", "",
-             "VARIABLES", f"{'name':<16} {'low':>6} {'high':>6} {'start':>8} {'end':>8}  about"]
-    for variable in VARIABLES:
-        lines.append(f"{variable.name:<16} {variable.low:>6g} {variable.high:>6g} {start.values[variable.name]:>8.4f} "
-                     f"{chosen.values[variable.name]:>8.4f}  {variable.about}")
-    lines += ["", "FIGURES OF THE LOOP, START -> END", f"{'figure':<18} {'bound':<18}" +
-              "".join(f" {name:>19}" for name in corners)]
-    for bound in found_bounds:
-        cells = []
-        for name in corners:
-            if bound.applies(name):
-                cells.append(f"{start.figures[name][bound.figure]:>8.4g} -> {chosen.figures[name][bound.figure]:<8.4g}")
-            else:
-                cells.append(f"{'':>19}")
-        sign = "<=" if bound.sense == "max" else ">="
-        lines.append(f"{bound.figure:<18} {sign + ' ' + format(bound.limit, 'g'):<18}" + " ".join([""] + cells))
-    lines += ["", f"Energy per cycle against C V^2 of the load ({load_bound_text()}):"]
-    for name in corners:
-        lines.append(f"  {name:<8} start {start.figures[name]['energy_pj']:.3f} pJ "
-                     f"({start.figures[name]['energy_pj'] / bound_cv2:.2f} x), end {chosen.figures[name]['energy_pj']:.3f} pJ "
-                     f"({chosen.figures[name]['energy_pj'] / bound_cv2:.2f} x)")
-    end, found = outcome.end, rows()
-    lines += ["", "END CHECK, ON THE SCHEMATIC WITH THE CHOSEN SIZES AND THE WIRING",
-              f"signoff judged every row of the benches {', '.join(END_BENCHES)} in this run, from the project's root:",
-              f"  {' '.join(end.command)}",
-              f"Its figures below are read from {spice.shown(end.folder / 'spec' / 'values.csv')}.",
-              f"{'row':<18} {'limit':<12}" + "".join(f" {name:>10}" for name in corners)]
-    for row in [row for names in END_ROWS.values() for row in names]:
-        sense = "max" if "max" in found[row] else "min"
-        lines.append(f"{row:<18} {('<= ' if sense == 'max' else '>= ') + format(found[row][sense], 'g'):<12}" +
-                     "".join(f" {end.values[row][name]:>10.4g}" for name in corners))
-    switched, least, greatest = sample_delays(end.samples)
-    lines += ["", f"{LOW_VDD_ROW}: {switched} of {len(end.samples)} mismatch samples switch at {LOW_VDD:g} V, "
-                  f"slower edge from {least:.2f} to {greatest:.2f} ns (seeds {min(end.samples)} to "
-                  f"{max(end.samples)}, each sample's run.log)."]
-    lines += ["", "SUPPLIES, THE CHOSEN SIZES: the delay chain's part is IN to the boosting switch's N2 at VDD/2",
-              f"{'corner':<8} {'VDD':>5} {'switched':>9} {'to VNN (ns)':>12} {'chain':>7} {'share':>6} "
-              f"{'to Gnd (ns)':>12} {'chain':>7} {'share':>6}"]
-    for name in corners:
-        for vdd in (LOW_VDD, STRETCH_VDD):
-            figures = outcome.supplies[name][vdd]
-            lines.append(f"{name:<8} {vdd:>5g} {int(figures['switched']):>9d} " + " ".join(
-                share(figures[f"delay_to_{edge}_ns"], figures[f"chain_to_{edge}_ns"]) for edge in ("vnn", "gnd")))
-    lines += ["", f"A delay of {NO_EDGE_NS:g} ns is an OUT edge that never came within the half-period."]
-    return "\n".join(lines) + "\n"
+    return Outcome(candidates, chosen, candidates[0], found_supplies, sum(w.runs for w in workers),
+                   sum(w.loads for w in workers), time.monotonic() - began, budget, list(corners))
 
 
 def share(total, chain):

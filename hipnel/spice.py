@@ -3,7 +3,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import ROOT, design, standby
+from . import ROOT, design, mos, standby
 
 TEMPLATES = ROOT / "templates"
 CELLS = ("hipnel_bootsw", design.SHIFTER)
@@ -25,6 +25,21 @@ def number(value):
     return value if isinstance(value, str) else f"{value:.6g}"
 
 
+def linear(slope, offset, width):
+    """slope * width + offset, written for a width that is a number or a parameter expression in braces."""
+    if not isinstance(width, str):
+        return number(slope * width + offset)
+    expression = f"{slope:.12g}*({width.removeprefix('{').removesuffix('}')})"
+    return "{" + expression + (f"+{offset:.12g}" if offset else "") + "}"
+
+
+def diffusion(device):
+    """The drain and source areas and perimeters of a transistor, as written on its instance."""
+    (drain_area, drain_perimeter), (source_area, source_perimeter) = (
+        [linear(*part, device.w) for part in mos.diffusion(device.nf, terminal)] for terminal in ("d", "s"))
+    return f"ad={drain_area} as={source_area} pd={drain_perimeter} ps={source_perimeter}"
+
+
 def instance_lines(devices):
     def find(name):
         if name not in devices:
@@ -36,7 +51,7 @@ def instance_lines(devices):
         device = find(name)
         fingers = f" nf={device.nf}" if device.nf > 1 else ""
         return (f"X{(instance or name).upper()} {drain} {gate} {source} {bulk} {device.kit_name} "
-                f"w={number(device.w)} l={number(device.l)}{fingers}")
+                f"w={number(device.w)} l={number(device.l)}{fingers} {diffusion(device)}")
 
     def cap(name, top, bottom):
         device = find(name)

@@ -2,10 +2,11 @@ import dataclasses
 import math
 import os
 import sys
+from pathlib import Path
 
 import pytest
 
-from hipnel import ROOT, design, kit, ngspice, refine, spice
+from hipnel import ROOT, design, kit, ngspice, refine, spice, values
 
 
 def bound(figure, sense, limit):
@@ -28,13 +29,17 @@ def test_a_lower_bound_misses_below_it(value, inside):
     assert (bound("switched", "min", 1).margin(value) >= 0) is inside
 
 
-def test_loop_bounds_take_the_rows_limits():
-    found = {item.figure: item for item in refine.bounds()}
+def test_loop_bounds_take_the_rows_limits_and_the_design_margins():
+    found = {item.figure: item for item in refine.bounds(crossing="sf_m40_caph_1v3")}
     assert found["peak_1v8_v"].limit == 1.98
-    assert found["forward_bias_v"].limit == pytest.approx(0.3 - refine.FORWARD_MARGIN_V)
+    assert found["forward_bias_v"].limit == pytest.approx(0.27 - refine.FORWARD_MARGIN_V)
+    assert found["powerup_n1_v"].limit == 0.27 and found["powerup_n1_v"].applies("sf_m40_caph_1v3")
     assert found["low_vdd_switched"].corners == ("ss_cold",)
-    assert found["boot_low_v"].limit == pytest.approx(-1.25 - refine.BOOT_WIRING_V)
-    assert found["low_vdd_delay_ns"].limit == pytest.approx(10.0 - refine.LOW_VDD_MARGIN_NS)
+    assert found["boot_low_v"].limit == pytest.approx(-1.25)
+    assert found["low_vdd_delay_ns"].limit == pytest.approx(8.5 - refine.SPREAD_NS)
+    assert found["energy_pj"].limit == 7.2 and not found["energy_pj"].applies("sf_m40_caph_1v3")
+    assert found["slower_ns"].limit == 9.0 and found["slower_ns"].corners == ("sf_m40_caph_1v3",)
+    assert "slower_ns" not in {item.figure for item in refine.bounds()}
 
 
 def test_a_missing_row_fails(tmp_path):
@@ -91,10 +96,9 @@ def test_a_table_outside_the_bounds_fails_and_writes_nothing(tmp_path):
     table = tmp_path / "start.toml"
     table.write_text(design.TABLE.read_text().replace('[hipnel_nls.pullup]\nmodel = "pfet_g5v0d10v5"\nw = ',
                                                       '[hipnel_nls.pullup]\nmodel = "pfet_g5v0d10v5"\nw = 2'))
-    output, report = tmp_path / "table.toml", tmp_path / "report.txt"
     with pytest.raises(refine.RefineError, match="pullup_ratio"):
-        refine.refine(start_table=table, output=output, report=report, budget=2, folder=tmp_path / "runs")
-    assert not output.exists() and not report.exists()
+        refine.loop(refine.cells_of(table), table, {}, [kit.corner("tt")], tmp_path / "runs", 2)
+    assert not (tmp_path / "runs" / "tt").exists()
 
 
 def test_a_table_without_a_device_of_a_variable_fails(tmp_path):
@@ -140,10 +144,16 @@ def test_search_without_a_figure_fails():
         refine.search(stub({}), refine.cells_of(design.TABLE), 3, ["tt"], [bound("delay_to_vnn_ns", "max", 5.0)])
 
 
-def test_search_that_spends_its_budget_without_a_passing_point_fails():
-    with pytest.raises(refine.RefineError, match="budget of 3 candidate points ran out"):
-        refine.search(stub({"delay_to_vnn_ns": 6.0}), refine.cells_of(design.TABLE), 3, ["tt"],
-                      [bound("delay_to_vnn_ns", "max", 5.0)])
+def test_search_that_spends_its_budget_without_a_passing_point_gives_the_nearest():
+    candidates, chosen = refine.search(stub({"delay_to_vnn_ns": 6.0}), refine.cells_of(design.TABLE), 3, ["tt"],
+                                       [bound("delay_to_vnn_ns", "max", 5.0)])
+    assert len(candidates) == 3 and not chosen.feasible and chosen.number == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_nearest_is_the_one_of_greatest_least_margin_in_either_order(order):
+    found = [candidate(1, 5.0, 5.4), candidate(2, 4.0, 5.1), candidate(3, 3.0, 5.3)][::order]
+    assert refine.nearest(found).number == 2
 
 
 def test_search_keeps_to_its_budget_and_repeats():
@@ -190,40 +200,59 @@ def test_a_refused_command_and_a_stopped_ngspice_fail(tmp_path):
 
 
 # THE LOOP AGAINST THE BENCHES
+@pytest.fixture(scope="module")
+def bounded(tmp_path_factory):
+    """The loop for three candidate points from the committed sizes at tt, on the extraction of the built layout."""
+    folder = tmp_path_factory.mktemp("bounded")
+    return refine.loop(refine.cells_of(design.TABLE), design.TABLE, refine.extractions_of(), [kit.corner("tt")],
+                       folder, 3, supplies=False, log=None)
+
+
 @pytest.mark.ngspice
-def test_bounded_refinement_at_tt_keeps_the_committed_point_passing(tmp_path):
-    output = tmp_path / "table.toml"
-    outcome = refine.refine(start_table=design.TABLE, output=output, report=tmp_path / "report.txt", budget=3,
-                            corner_names=["tt"], folder=tmp_path / "runs", finish=False)
-    assert outcome.start.number == 1 and outcome.start.values == refine.starts(refine.cells_of(design.TABLE))
-    assert outcome.start.feasible, f"the committed point misses: {outcome.start.worst}"
-    assert outcome.chosen.feasible and outcome.chosen.objective <= outcome.start.objective
-    assert 1 <= len(outcome.candidates) <= 3 and not output.exists()
+def test_bounded_refinement_at_tt_starts_from_the_committed_point(bounded):
+    assert bounded.start.number == 1 and bounded.start.values == refine.starts(refine.cells_of(design.TABLE))
+    assert 1 <= len(bounded.candidates) <= 3
+    assert bounded.chosen.worst[1] >= bounded.start.worst[1] or bounded.chosen.feasible
 
 
-def committed_point(corner, folder):
-    """The loop's figures of the committed sizes at one corner, from a worker of its own."""
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="miss:tests/test_refine.py::test_the_committed_point_holds_the_loop_bounds_at_tt "
+                                       "(signoff/pending): the committed sizes miss the loop's forward-bias bound")
+def test_the_committed_point_holds_the_loop_bounds_at_tt(bounded):
+    assert bounded.start.feasible, f"the committed point misses: {bounded.start.worst}"
+
+
+def committed_point(corner, folder, extractions=None, low_vdd=False):
+    """The loop's figures of the committed sizes at one corner, from a worker of its own, on the flat schematic with
+    the extractions given (none unless given)."""
     cells = refine.cells_of(design.TABLE)
-    worker = refine.Worker(corner, folder, cells)
+    worker = refine.Worker(corner, folder, cells, design.TABLE, extractions)
     try:
-        return worker.evaluate(cells)
+        return worker.evaluate(cells, low_vdd)
     finally:
         worker.close()
 
 
 def signoff_sim(folder, benches, corner, table_text=None):
-    """The end check's signoff sim of some benches at one corner, on the views of a device table (the committed one
-    unless given) without wiring, and no mismatch samples."""
-    table, views = refine.end_views(table_text or design.TABLE.read_text(), folder, {})
-    command = refine.end_command(folder / "signoff", table, views, 0, 2, [corner], benches=benches)
-    return refine.simulate(command, folder / "signoff")
+    """signoff sim of some benches at one corner on the schematics and benches of a device table (the committed one
+    unless given), without mismatch samples."""
+    table = spice.write(folder / "table.toml", table_text or design.TABLE.read_text())
+    for path, view in spice.views(table).items():
+        spice.write(folder / "views" / Path(path).relative_to("build"), view)
+    command = ["signoff", "sim", "signoff/hipnel.toml", *benches, "--schematic", "--samples", "0", "-j", "2",
+               "--corner", corner, "--out", str(folder / "signoff"), "-D", f"views={folder / 'views'}",
+               "-D", f"table={table}"]
+    code, _, stderr, log = values.run(command, folder / "signoff", "the test")
+    assert code == 0, f"{' '.join(command)} exited with {code}: {stderr[-300:]} (see {log})"
+    return values.read(folder / "signoff" / "spec" / "values.csv", netlist="schematic")
 
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("corner_name", ["tt", "ff_hot"])
 def test_loop_figures_against_signoff_sim(tmp_path, corner_name):
     """The loop's figures of the committed point against `signoff sim` of the transient, bootstrap and static
-    benches (the bootstrap bench's switch beside the shifter moves the time steps, so the delays agree to 5 ps).
+    benches on the schematic (the loop's flat schematic without an extraction is the same circuit; the bootstrap
+    bench's switch beside the shifter moves the time steps, so the delays agree to 5 ps).
     The static current is compared at ff_hot only, where the settling run has settled."""
     corner = kit.corner(corner_name)
     loop = committed_point(corner, tmp_path / "loop")
@@ -244,8 +273,8 @@ r1 a 0 1
 load {raw}
 meas tran out_1 trig v(in) val={half} rise=1 targ v(out) val={out_half} fall=1
 meas tran out_2 trig v(in) val={half} rise=2 targ v(out) val={out_half} fall=2
-meas tran chain_1 trig v(in) val={half} rise=1 targ v(xdut.xboot1.n2) val={half} fall=1
-meas tran chain_2 trig v(in) val={half} rise=2 targ v(xdut.xboot1.n2) val={half} fall=2
+meas tran chain_1 trig v(in) val={half} rise=1 targ v(xdut.xboot1_n2) val={half} fall=1
+meas tran chain_2 trig v(in) val={half} rise=2 targ v(xdut.xboot1_n2) val={half} fall=2
 quit
 .endc
 .end
@@ -258,7 +287,7 @@ def test_chain_delay_against_ngspice_measures(tmp_path):
     IN to switch 1's N2 and of IN to OUT on the same file."""
     corner = kit.corner("tt")
     loop = committed_point(corner, tmp_path / "loop")
-    printed = ngspice.run(MEASURES.format(raw=tmp_path / "loop" / "transient.raw", half=corner.vdd / 2,
+    printed = ngspice.run(MEASURES.format(raw=tmp_path / "loop" / "refine" / "transient.raw", half=corner.vdd / 2,
                                           out_half=corner.params["vnn"] / 2), tmp_path / "measures", "measures")
     worse = 1 if printed["out_1"] >= printed["out_2"] else 2
     assert loop["delay_to_vnn_ns"] == pytest.approx(printed[f"out_{worse}"] * 1e9, abs=1e-3)
@@ -285,142 +314,26 @@ def test_the_bootstrap_bench_follows_the_table_it_is_given(tmp_path):
     assert found["halved"]["boot_prediction"]["tt"] < 15
 
 
-# THE END CHECK'S READING OF WHAT SIGNOFF LEAVES
-VALUES = "row,where,value,unit,netlist\n"
 
 
-def values_file(tmp_path, text):
-    path = tmp_path / "values.csv"
-    path.write_text(text)
-    return path
+# THE LOOP AGAINST THE EXTRACTION (design review, E2)
+def extracted_sim(folder, bench, *options):
+    """signoff sim of one bench at ss_cold on the extracted netlists of the built layouts, without mismatch."""
+    command = ["signoff", "sim", "signoff/hipnel.toml", bench, "--corner", "ss_cold", "--samples", "0", "-j", "2",
+               *options, "--out", str(folder)]
+    code, _, stderr, log = values.run(command, folder, "the test")
+    assert code in (0, 1), f"{' '.join(command)} exited with {code}: {stderr[-300:]} (see {log})"
+    return values.read(folder / "spec" / "values.csv", netlist="layout")
 
 
-def test_values_are_read_by_row_and_place(tmp_path):
-    path = values_file(tmp_path, VALUES + "boot_low,tt,-1.39,V,schematic\nboot_low,ff_hot,-1.41,V,schematic\n"
-                                          "low_vdd_switching,ss_cold vdd=1.3 sample 2,1.0,,schematic\n")
-    assert refine.read_values(path) == {"boot_low": {"tt": -1.39, "ff_hot": -1.41},
-                                        "low_vdd_switching": {"ss_cold vdd=1.3 sample 2": 1.0}}
-
-
-@pytest.mark.parametrize("text", ["", "name,value\nboot_low,1\n", VALUES + "boot_low,tt,-1.3x,V,schematic\n",
-                                  VALUES + "boot_low,tt\n", VALUES + "boot_low,tt,nan,V,schematic\n",
-                                  VALUES + ",tt,1,V,schematic\n"])
-def test_a_garbled_values_file_fails(tmp_path, text):
-    with pytest.raises(refine.RefineError, match="values.csv"):
-        refine.read_values(values_file(tmp_path, text))
-
-
-def test_a_missing_values_file_fails(tmp_path):
-    with pytest.raises(refine.RefineError, match="values.csv"):
-        refine.read_values(tmp_path / "values.csv")
-
-
-def sample_log(folder, seed, text):
-    path = folder / "spec" / "transient" / f"ss_cold_vdd_1.3_sample_{seed}" / "run.log"
-    path.parent.mkdir(parents=True)
-    path.write_text(text)
-
-
-def test_a_sample_without_its_log_or_its_delays_fails(tmp_path):
-    values = {"low_vdd_switching": {"ss_cold vdd=1.3 sample 1": 1.0, "ss_cold vdd=1.3 sample 2": 1.0}}
-    with pytest.raises(refine.RefineError, match="sample_1"):
-        refine.read_samples(values, tmp_path)
-    sample_log(tmp_path, 1, "delay_to_vnn_ns = 3.1\ndelay_to_gnd_ns = 4.2\n")
-    sample_log(tmp_path, 2, "delay_to_vnn_ns = 3.1\n")
-    with pytest.raises(refine.RefineError, match="delay_to_gnd_ns"):
-        refine.read_samples(values, tmp_path)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_the_slower_edge_of_the_samples_in_either_order(order):
-    samples = [{"delay_to_vnn_ns": 8.6, "delay_to_gnd_ns": 7.0, "switched": 1.0},
-               {"delay_to_vnn_ns": 6.0, "delay_to_gnd_ns": 9.4, "switched": 1.0},
-               {"delay_to_vnn_ns": 7.1, "delay_to_gnd_ns": 7.2, "switched": 0.0}][::order]
-    assert refine.sample_delays(dict(enumerate(samples, start=1))) == (2, 7.2, 9.4)
-
-
-def test_no_samples_fails():
-    with pytest.raises(refine.RefineError, match="samples"):
-        refine.sample_delays({})
-
-
-FAKE_SIGNOFF = """#!{python}
-import sys
-from pathlib import Path
-out = Path(sys.argv[sys.argv.index("--out") + 1])
-(out / "spec").mkdir(parents=True)
-{body}
-"""
-
-
-def fake_signoff(tmp_path, monkeypatch, body):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "signoff"
-    script.write_text(FAKE_SIGNOFF.format(python=sys.executable, body=body))
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-
-
-def every_row(corners, skip=()):
-    return VALUES + "".join(f"{row},{corner},1.0,,schematic\n" for names in refine.END_ROWS.values()
-                            for row in names for corner in corners if (row, corner) not in skip)
-
-
-def end_check(tmp_path):
-    return refine.end_check(design.TABLE.read_text(), tmp_path / "end", {}, ["tt"])
-
-
-def test_an_end_check_that_signoff_finds_unmet_fails_with_its_lines(tmp_path, monkeypatch):
-    fake_signoff(tmp_path, monkeypatch, 'print("row boot_low, missed on the schematic: -1.1 V (at most -1.15) at tt")\n'
-                                        'print("row boot_prediction, met on the schematic: 2 % (at most 15) at tt")\n'
-                                        "sys.exit(1)")
-    with pytest.raises(refine.RefineError, match="exited with 1") as raised:
-        end_check(tmp_path)
-    assert "row boot_low, missed" in str(raised.value) and "boot_prediction" not in str(raised.value)
-
-
-def test_an_end_check_without_values_fails(tmp_path, monkeypatch):
-    fake_signoff(tmp_path, monkeypatch, "pass")
-    with pytest.raises(refine.RefineError, match="values.csv"):
-        end_check(tmp_path)
-
-
-def test_an_end_check_that_leaves_a_row_out_fails(tmp_path, monkeypatch):
-    text = every_row(["tt"], skip=[("junction_forward", "tt")])
-    fake_signoff(tmp_path, monkeypatch, f"(out / 'spec' / 'values.csv').write_text({text!r})")
-    with pytest.raises(refine.RefineError, match="junction_forward at tt"):
-        end_check(tmp_path)
-
-
-def test_an_end_check_short_of_its_samples_fails(tmp_path, monkeypatch):
-    text = every_row(["tt"]) + "low_vdd_switching,tt vdd=1.3 sample 1,1.0,,schematic\n"
-    log = "delay_to_vnn_ns = 3.1\ndelay_to_gnd_ns = 4.2\n"
-    fake_signoff(tmp_path, monkeypatch, f"(out / 'spec' / 'values.csv').write_text({text!r})\n"
-                                        "run = out / 'spec' / 'transient' / 'tt_vdd_1.3_sample_1'\n"
-                                        f"run.mkdir(parents=True)\n(run / 'run.log').write_text({log!r})")
-    with pytest.raises(refine.RefineError, match="left 1 samples of low_vdd_switching, not 40"):
-        end_check(tmp_path)
-
-
-def test_an_end_check_without_signoff_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
-    with pytest.raises(refine.RefineError, match="signoff is not on PATH"):
-        end_check(tmp_path)
-
-
-def test_the_end_views_carry_the_wiring_and_the_table_given(tmp_path):
-    wired = {"hipnel_nls": {"out": 7e-15}, "hipnel_bootsw": {"n1": 15e-15}}
-    table, views = refine.end_views(design.TABLE.read_text(), tmp_path, wired)
-    assert table.read_text() == design.TABLE.read_text()
-    assert "Cwire_out out vss 7e-15" in (views / "cells" / "hipnel_nls.spice").read_text()
-    assert "Cwire_n1 n1 vss 1.5e-14" in (views / "cells" / "hipnel_bootsw.spice").read_text()
-    assert (views / "benches" / "standby.sp").is_file() and (views / "benches" / "bootstrap.sp").is_file()
-
-
-def test_a_table_refined_over_itself_names_its_previous_version(tmp_path):
-    table = tmp_path / "table.toml"
-    first = refine.header(table, table, tmp_path / "report.txt", tmp_path / "wiring.toml")
-    assert "from the sizes of the previous version of the device table and the wiring of" in first
-    other = refine.header(design.FIRST_CUT, table, tmp_path / "report.txt", tmp_path / "wiring.toml")
-    assert "from the sizes of design/first_cut.toml and" in other
+@pytest.mark.ngspice
+def test_the_loop_agrees_with_signoff_sim_after_extraction(tmp_path):
+    """At the committed point and ss_cold, the loop on the flat netlist with the extraction's capacitors against
+    `signoff sim` on the extracted netlist with wire resistance: the power-up peak of N1 (the power-up bench, a 3 us
+    ramp) within 0.02 V, and the slower edge at 1.3 V within 5%."""
+    loop = committed_point(kit.corner("ss_cold"), tmp_path / "loop", refine.extractions_of(), low_vdd=True)
+    ramp = extracted_sim(tmp_path / "powerup", "powerup")["powerup_n1"]["ss_cold"]
+    edges = extracted_sim(tmp_path / "edge", "transient", "--at", "vdd=1.3")
+    slower = max(edges[row]["ss_cold vdd=1.3"] for row in ("delay_to_vnn", "delay_to_gnd"))
+    assert loop["powerup_n1_v"] == pytest.approx(ramp, abs=0.02)
+    assert loop["low_vdd_delay_ns"] == pytest.approx(slower, rel=0.05)

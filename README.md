@@ -26,7 +26,7 @@ with the Python packages of `pyproject.toml`, and for `make test` the Debian pac
 runs a test's Magic on a frozen clock, through `apt-get` where `dpkg` does not list it, which needs root):
 
     make          # netlists and layouts from the committed sizes, then signoff run signoff/hipnel.toml
-    make test     # the project's tests
+    make test     # the project's tests, after signoff extract of both layouts into build/extracted/
 
 Every generated view is built under `build/`, with the same relative path as its committed copy. `make netlists`
 (`hipnel netlist`) writes the schematics to `build/cells/` and the bootstrap and standby benches to `build/benches/`,
@@ -57,24 +57,39 @@ n-well (6.3 um) and the n-well (4.1 um), the spacing that a neighbour's shapes m
 holds every instance to the halos of the others and of the cell's own wells, and the LEF blocks metal5 over Cboost.
 
 The sizing runs in two steps, neither part of the default build. `make size` writes the first cut,
-`design/first_cut.toml` (the stage pull-up from the drive ratio, Cboost from equation (1)). `make refine` starts from
-the committed device table, the previous refinement (the first one started from the first cut). It first extracts the
-present layout of the shifter (`signoff extract`) and writes the wiring capacitance of each signal net to
-`design/wiring.toml` (`hipnel wiring`), because at tt the schematic benches without it read 3 pJ less energy per cycle
-and 2.2 ns less delay than the extracted shifter of the first layout (5.69 against 8.74 pJ, 3.2 against 5.4 ns). It
-then runs `hipnel refine`: COBYQA from `scipy.optimize` over ngspice runs of the schematic benches, each net carrying
-its wiring as a capacitor to VSS, at the three corners, one ngspice process per corner whose sizes move with
-`alterparam` and `reset`, at most 100 candidate points, minimising the energy per cycle at tt while every bound of the
-loop holds with the design margins. The end check of the chosen sizes is the sign-off's own: `hipnel refine` writes
-their table and their schematics and benches, with the same wiring, under `build/refine/end/`, and runs
-`signoff sim signoff/hipnel.toml` on the levels, standby, static, stress, bootstrap and transient benches with
-`--schematic`, the 40 mismatch samples and `-D` pointing the configuration's `views` and `table` at them. Only when
-signoff finds every row met does it write the device table `design/hipnel_nls.toml` and
-`design/refinement_report.txt`, which names that command and reads its figures from the `spec/values.csv` it leaves.
-`make refine` then runs `make views`, `make report` and `make hold` on the new table. The wiring is therefore that of the layout drawn
-before the refinement, one step behind the sizes it chose. `make report` rewrites `design/bootstrap_report.txt`
+`design/first_cut.toml` (the stage pull-up from the drive ratio, Cboost from equation (1)). `make refine` (`hipnel
+refine`, in `hipnel/rounds.py` and `hipnel/refine.py`) refines the committed device table in rounds, at most three
+(`make refine ROUNDS=1` runs one), each in its own folder `build/refine/roundN/`:
+
+1. `signoff extract` of both cells' layouts (the committed ones for the first round), and the crossing sweep of
+   `hipnel crossings` on those layouts, whose worst crossing at 1.3 V becomes a corner of the loop.
+2. The loop: COBYQA from `scipy.optimize` over at most 100 candidate points, minimising the energy per cycle at tt
+   while every bound of the loop holds, at the three corners and that crossing, one worker per corner with two ngspice
+   processes whose sizes move with `alterparam` and `reset`. The loop's netlist is the extraction's view of the
+   shifter: the schematic made flat under the extraction's net names (`hipnel/flat.py`), with every capacitor of the
+   extraction between the two nets that it joins (the `NET__*` pieces of a net merged into it), and every transistor
+   carrying its drain and source areas and perimeters from its finger geometry. A capacitor on a net that the loop's
+   netlist lacks, or a net whose carried capacitance differs from the extraction's by more than 1%, stops the round and
+   names the net. Each candidate runs the transient bench, the settling run of the static bench, the 1.3 V point at
+   ss_cold and the power-up bench (`benches/powerup.sp`: VDD ramped from 0 V over 3 us, IN low and high, the highest
+   level of each switch's N1 over VSS).
+3. The chosen sizes (or, where no candidate held every bound, the nearest) are drawn and extracted in the round's
+   folder, and checked after extraction by `signoff sim` with `-D views=... -D table=...`: the levels, standby,
+   static, stress, bootstrap, transient and power-up benches with the 40 mismatch samples, then the transient bench
+   at 1.3 V at ss_cold and at the crossing.
+
+The rounds stop once a round's rows after extraction hold with the design margins of the architecture's section
+"Sizing" (`junction_forward` at most 0.27 V at every corner and crossing, the slowest of the 40 samples at 1.3 V at most
+8.5 ns, the slower edge at the worst crossing at 1.3 V at most 9.0 ns, energy at most 7.2 pJ at every corner), the
+crossings judged by the sweep of the next round's first step. `build/refine/report.txt` gives each round's sweep, the
+loop's points and wall time, the loop's figures beside the extraction's and the `signoff sim` commands. The last round
+whose check found every row met has its table written over `design/hipnel_nls.toml` and the report over
+`design/refinement_report.txt`, and `make refine` then runs `make views`, `make report` and `make hold` on it; where no
+round did, the command fails and nothing in `design/` changes. `make report` rewrites `design/bootstrap_report.txt`
 (equation (1) and the stage's drive ratio at every corner), and `make hold` rewrites `design/standby_hold.txt` (the
-largest resistance through which the stopped pump may hold VNN).
+largest resistance through which the stopped pump may hold VNN). The committed device table and refinement report are
+still those of the earlier loop (refinement of c6c8d76), which hung each net's extracted wiring on that net as a
+capacitor to VSS.
 
 `make crossings` (not part of the default build, and not run in CI) sweeps the corner crossings of the extracted
 shifter: every process at -40 C and 125 C, each with low and with high passives, at VDD 1.5 V and 1.3 V, the 40
@@ -110,10 +125,10 @@ The Python packages are numpy, scipy, sympy, jinja2, spicelib and pytest, all ta
 
 | Path | Contents |
 |---|---|
-| `hipnel/` | the package: `kit` (kit parameters), `bootstrap` (equation (1)), `sizing` (the first cut), `refine` (the refinement), `crossings` (the corner-crossing sweep and its document), `values` (what `signoff sim` leaves in `spec/values.csv`), `wiring` (the extracted wiring that it carries), `spice`, `standby` (the standby sequence and the hold run), `operating` (the held states), `measure` and `stress` (the benches' own measurements), `geometry` and `placer` (the floorplans realised), `layout` (the Magic run and the built cell's pins and halo), `cli` |
+| `hipnel/` | the package: `kit` (kit parameters), `bootstrap` (equation (1)), `sizing` (the first cut), `refine` (the refinement), `crossings` (the corner-crossing sweep and its document), `values` (what `signoff sim` leaves in `spec/values.csv`), `flat` (the loop's netlist with the extraction's capacitors), `rounds` (the refinement in rounds), `spice`, `standby` (the standby sequence and the hold run), `operating` (the held states), `measure` and `stress` (the benches' own measurements), `geometry` and `placer` (the floorplans realised), `layout` (the Magic run and the built cell's pins and halo), `cli` |
 | `floorplans/` | the floorplan of each laid-out cell |
 | `templates/` | Jinja2 templates of the schematics, the bench and the Magic scripts |
-| `design/` | the first cut, the device table, the wiring of the extracted shifter, the refinement report, the bootstrap report and the standby hold report, all generated |
+| `design/` | the first cut, the device table, the refinement report, the bootstrap report and the standby hold report, all generated |
 | `cells/` | committed copies of the generated schematics |
 | `benches/` | the bench decks (committed copies of the generated `bootstrap.sp` and `standby.sp`, the others hand-written), their post scripts and the commands of the static and stress benches |
 | `lef/` | committed copies of the LEF views written by Magic and of each cell's halo |
