@@ -506,12 +506,21 @@ Cases of the fourth review
        carry no diffusion areas. The loop read the power-up peak of N1 as 0.10 V against 0.36 V after
        extraction, and the slower edge at 1.3 V and ss_cold as 7.8 ns against 9.4 ns.
      - high
-     - Planned: the loop carries every extracted capacitor between its two nets, the devices carry ``ad``,
-       ``as``, ``pd`` and ``ps``, and the refinement runs in rounds of refine, draw and extract, with the design
-       margins held after extraction.
-     - Not built yet. The work item that makes the refinement see the extraction builds the test (the loop
-       against ``signoff sim`` on the extracted netlist at one committed point, 0.02 V for the forward bias
-       and 5% for the 1.3 V edge) and fills this row in.
+     - The loop runs the shifter flat under the extraction's net names (``hipnel/flat.py``), with every
+       capacitor of the latest extraction between the two nets that it joins and the ``NET__*`` pieces of a net
+       merged into it, and the bootstrap bench's switch beside it with the switch's own extraction. The netlist
+       writer gives every transistor ``ad``, ``as``, ``pd`` and ``ps`` from its finger geometry
+       (``hipnel/mos.py``). The power-up bench (``benches/powerup.sp``, VDD ramped from 0 V over 3 us with IN low
+       and high) runs in the loop and as the recorded row ``powerup_n1``. The loop runs at the three corners
+       and at the worst crossing at 1.3 V of the latest sweep, with the design margins after extraction as its
+       bounds, and ``make refine`` runs in rounds of sweep, loop, draw, extract and ``signoff sim`` after
+       extraction (``hipnel/rounds.py``).
+     - ``tests/test_refine.py::test_the_loop_agrees_with_signoff_sim_after_extraction``: at the committed
+       point and ss_cold, the loop read the power-up peak of N1 as 0.3406 V against 0.3409 V from ``signoff
+       sim`` of the power-up bench on the extracted netlist, and the slower edge at 1.3 V as 8.947 ns against
+       9.405 ns (4.9% apart, inside the 5% of the test; the loop carries no wire resistance). Run on the tree
+       of 7988a0f. ``tests/test_diffusion.py``: the written areas and perimeters of a two-finger NMOS and a
+       three-finger PMOS against Magic's flat extraction of their layout, summed by net.
    * - E3
      - ``junction_forward`` reads 0.361 V at ss_cold after extraction: N1 floats at about 40% of the ramping
        VDD at power-up and its coupling to VDD lifts it above MN2's source, a 100 ps fall of IN kicks the
@@ -569,9 +578,13 @@ Cases of the fourth review
        (``tests/test_wiring.py`` asserts it), cannot place a capacitor between two cells, and loses the
        capacitance of a net renamed by a new extraction.
      - medium
-     - Planned: the loop runs a flat netlist with the extraction's net names and every capacitor between its
-       two nets, and a round fails when a capacitor names a net that the loop lacks or when the carried total
-       differs from the extraction's by more than 1%.
-     - Not built yet. The work item that makes the refinement see the extraction builds the cases in
-       ``tests/cases/`` (a renamed net, a capacitor from the second switch's D1 to IN, the conservation
-       check) and fills this row in.
+     - The loop runs a flat netlist with the extraction's net names and one capacitor for each pair of nets
+       that the extraction joins, and the check reads the written capacitors back: a round fails, naming the
+       net, when a capacitor names a net that the loop lacks or when the capacitance carried on a net differs
+       from the extraction's on that net by more than 1%. ``hipnel wiring``, ``design/wiring.toml`` and the
+       test that asserted the dropping are gone.
+     - ``tests/test_flat.py`` with the cases of ``tests/cases/flat/``: a renamed net (fails and names it), a
+       capacitor from the second switch's D1 to IN (joins ``xboot2_d1`` and ``in``), one between the first
+       switch's N2 and the stage node and one between the two switches' N1 (each between its two nets), the
+       conservation check just past and just inside 1%, the net furthest off named in both orders, a written
+       netlist with a capacitor deleted, and a garbled, missing or empty extraction.

@@ -1,10 +1,8 @@
-import subprocess
-
 import pytest
 
-from hipnel import ROOT, design, layout, placer, spice
+import finger_case
+from hipnel import design, placer, spice
 
-CASES = ROOT / "tests" / "cases"
 
 
 def by_net(lines, model):
@@ -29,17 +27,10 @@ def parameters(line):
 # AGAINST MAGIC'S EXTRACTION
 @pytest.mark.magic
 def test_multi_finger_diffusion_matches_the_flat_extraction(tmp_path):
-    netlist = (CASES / "finger_test.spice").read_text()
-    out = tmp_path / "build"
-    layout.build("finger_test", table=CASES / "finger_table.toml", out=out, floorplans=CASES / "floorplans",
-                 netlist=netlist)
+    netlist = finger_case.NETLIST.read_text()
     extracted = tmp_path / "flat.spice"
-    script = tmp_path / "extract.tcl"
-    script.write_text("load finger_test\nselect top cell\nextract all\next2spice hierarchy off\n"
-                      "ext2spice format ngspice\next2spice scale off\n"
-                      f"ext2spice -o {extracted}\nquit -noprompt\n")
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(layout.magicrc()), str(script)],
-                            cwd=out / "mag", capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    result = finger_case.drawn_and_run(tmp_path, "extract all\next2spice hierarchy off\next2spice format ngspice\n"
+                                                 f"ext2spice scale off\next2spice -o {extracted}\n")
     assert extracted.is_file(), result.stdout[-2000:] + result.stderr[-2000:]
     lines = extracted.read_text().splitlines()
 

@@ -1,8 +1,8 @@
 import shutil
-import subprocess
 
 import pytest
 
+import finger_case
 from hipnel import ROOT, design, layout, placer, spice
 from hipnel.geometry import LayoutError, Rect
 
@@ -129,15 +129,9 @@ def test_alternating_poly_contacts_are_refused():
 
 @pytest.mark.magic
 def test_multi_finger_inverter_is_drawn_clean_and_connected(tmp_path):
-    out = tmp_path / "build"
-    layout.build("finger_test", table=CASES / "finger_table.toml", out=out, floorplans=CASES / "floorplans",
-                 netlist=(CASES / "finger_test.spice").read_text())
-    script = tmp_path / "check.tcl"
-    script.write_text("load finger_test\nselect top cell\ndrc style drc(full)\ndrc check\ndrc catchup\n"
-                      'puts "errors [drc list count total]"\nextract all\next2spice lvs\n'
-                      f"ext2spice -o {tmp_path / 'extracted.spice'}\nquit -noprompt\n")
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(layout.magicrc()), str(script)],
-                            cwd=out / "mag", capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    result = finger_case.drawn_and_run(tmp_path, "drc style drc(full)\ndrc check\ndrc catchup\n"
+                                                 'puts "errors [drc list count total]"\nextract all\next2spice lvs\n'
+                                                 f"ext2spice -o {tmp_path / 'extracted.spice'}\n")
     assert "errors 0" in result.stdout, result.stdout[-2000:]
     lines = (tmp_path / "extracted.spice").read_text().splitlines()
     nmos = next(line for line in lines if line.startswith("Xxmn ")).split()
