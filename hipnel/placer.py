@@ -252,7 +252,9 @@ class Placer:
         self.table = table
         self.subcells = subcells or {}
         self.draw = Drawing()
-        self.well_data = entries(floorplan, "well")
+        # A well whose every device is optional and absent from the schematic is not drawn.
+        self.well_data = {name: entry for name, entry in entries(floorplan, "well").items()
+                          if not entry.get("devices") or any(self.wanted(item) for item in entry["devices"])}
         self.channel_data = entries(floorplan, "channel")
         self.instance_data = entries(floorplan, "instance")
         self.wells = {}
@@ -266,12 +268,19 @@ class Placer:
     def fail(self, message):
         raise LayoutError(f"{self.cell}: {message}")
 
+    def wanted(self, item):
+        """Whether a well's device entry is drawn: a name always, a table with optional = true only where the
+        schematic has the device."""
+        return isinstance(item, str) or not item.get("optional") or item.get("name") in self.devices
+
     # DEVICES
     def check_devices(self):
         placed = {}
         for well in self.well_data.values():
             for item in well.get("devices", []):
                 name = item if isinstance(item, str) else item.get("name")
+                if not self.wanted(item):
+                    continue    # a place that the floorplan holds for a device the schematic may have
                 placed.setdefault(name, []).append(f"well {well['name']}")
         capacitor = self.data.get("capacitor", {}).get("device")
         if capacitor:
@@ -317,6 +326,8 @@ class Placer:
             self.fail(f"well {name} has no net")
         row = []
         for item in entry.get("devices", []):
+            if not self.wanted(item):
+                continue
             item = {"name": item} if isinstance(item, str) else item
             device = self.devices[item["name"]]
             if device.model not in KINDS[kind]:

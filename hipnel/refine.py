@@ -60,8 +60,9 @@ class BudgetSpent(Exception):
 @dataclasses.dataclass(frozen=True)
 class Variable:
     """One variable of the search and the sizes that follow from it. A 'ratio' multiplies the width of the
-    reference device of the same cell, a 'scale' multiplies the first cut's width, a 'side' is a capacitor's side
-    and a 'strength' divides the first cut's length."""
+    reference device of the same cell, a 'scale' multiplies the first cut's width, a 'side' is a capacitor's side,
+    a 'strength' divides the first cut's length, and a 'load' is the width of a device that is left out below the
+    kit's least width (N2_LOAD gives its model and length)."""
     name: str
     about: str
     low: float
@@ -80,6 +81,8 @@ class Variable:
     def start(self, cells):
         """The variable's value at the sizes given ({cell: {name: Device}}), from its first device."""
         found = cells.get(self.cell, {})
+        if self.kind == "load":
+            return found[self.devices[0]].w if self.devices[0] in found else 0.0
         missing = [name for name in (*self.devices, *([self.reference] if self.reference else [])) if name not in found]
         if missing:
             raise RefineError(f"{self.name}: the device table has no {', '.join(f'{self.cell}.{m}' for m in missing)}")
@@ -99,10 +102,16 @@ class Variable:
             raise RefineError(f"{self.name} = {value:.6g} lies outside its bounds, {self.low:g} to {self.high:g}")
 
     def apply(self, value, cells):
-        """The devices of its cell that this variable sizes, at the value, on the grid."""
+        """The devices of its cell that this variable sizes, at the value, on the grid; None for a load that is
+        left out."""
         self.check(value)
         found = cells[self.cell]
         moved = {}
+        if self.kind == "load":
+            model, length = N2_LOAD
+            width = snap(value)
+            return {self.devices[0]: design.Device(self.devices[0], model, width, length)
+                    if width >= LEAST_WIDTH else None}
         for name in self.devices:
             device = found[name]
             if self.kind == "ratio":
@@ -120,8 +129,15 @@ def snap(value):
     return round(round(value / GRID) * GRID, 2)
 
 
+# N2's load: a thin-oxide NMOS whose gate is N2 and whose diffusions and bulk are on VSS, 2 um long as in the trial of
+# the architecture's section "Bootstrapping switch" (4 / 2 um), drawn above the channel where the table has it
+N2_LOAD = ("nfet_01v8", 2.0)
+LEAST_WIDTH = 0.42
+
+
 # The bounds keep every device within what the layout draws: widths from the kit's least (0.42 um) to 8 um, Cboost
-# from 6 to 12 um a side, the chain's lengths from 0.38 to 1.33 um, the third PMOS from 0.42 to 2.52 um.
+# from 6 to 12 um a side, the chain's lengths from 0.38 to 1.33 um, the third PMOS from 0.42 to 2.52 um, N2's load
+# up to 6 um wide (drawn, DRC and LVS clean at 4 and 6 um, in a build of this floorplan).
 VARIABLES = (
     Variable("pullup_ratio", "stage pull-up width over the stage pull-down width", 4.0, 16.0, CELL, ("pullup",),
              "ratio", "pulldown"),
@@ -139,6 +155,9 @@ VARIABLES = (
     # The third inverter's PMOS charges N2, and with it Cboost, after a hold (design review, E5).
     Variable("inv3p_scale", "the delay chain's third PMOS width over its first cut", 0.5, 3.0, bootstrap.CELL,
              ("inv3p",), "scale"),
+    # A load on N2 holds N2, and with it N1, down while VDD ramps, and costs energy and delay (design review, E6).
+    Variable("n2_load", "width (um) of N2's MOS capacitor to VSS, none below 0.42", 0.0, 6.0, bootstrap.CELL,
+             ("cn2",), "load"),
 )
 
 
@@ -147,10 +166,15 @@ def cells_of(table):
 
 
 def sized(values, cells, variables=VARIABLES):
-    """The cells with every variable's devices at its value ({name: value})."""
+    """The cells with every variable's devices at its value ({name: value}), a load left out below its least
+    width."""
     moved = {cell: dict(found) for cell, found in cells.items()}
     for variable in variables:
-        moved[variable.cell].update(variable.apply(values[variable.name], cells))
+        for name, device in variable.apply(values[variable.name], cells).items():
+            if device is None:
+                moved[variable.cell].pop(name, None)
+            else:
+                moved[variable.cell][name] = device
     return moved
 
 
@@ -330,6 +354,10 @@ def powerup_figures(raw):
     return figures
 
 
+def device_names(cells):
+    return {(cell, name) for cell, found in cells.items() for name in found}
+
+
 class Worker:
     """One corner, in its own folder, with two ngspice processes: one holds the shifter on the transient bench's
     circuit with every size and IN's timing as a parameter, beside the bootstrap bench's switch and load; the other
@@ -341,33 +369,42 @@ class Worker:
         self.corner = corner
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        netlist, self.values = spice.parametric(cells, table)
-        netlist = loop_netlist(netlist, extractions or {})
+        self.table, self.extractions = table, extractions or {}
+        self.runs = self.loads = 0
+        self.held = {}
+        self.load(cells)
+
+    def load(self, cells):
+        """Both decks written for the cells' devices and loaded, each in a new ngspice process."""
+        for session in self.held:
+            session.close()
+        netlist, self.values = spice.parametric(cells, self.table)
+        netlist = loop_netlist(netlist, self.extractions)
         load = spice.load_line(pullup=spice.standing(cells)[CELL]["pullup"])
-        copy = bootstrap_copy(spice.render("bootstrap.sp.j2", bootstrap.CELL, table, devices=cells[bootstrap.CELL],
-                                           load_line=load))
+        copy = bootstrap_copy(spice.render("bootstrap.sp.j2", bootstrap.CELL, self.table,
+                                           devices=cells[bootstrap.CELL], load_line=load))
         title, circuit, self.timing, self.arguments, edge = transient_circuit()
         self.settling = {"in_delay": "100n", "in_width": f"{operating.HIGH_UNTIL - 100e-9 - edge:.6g}",
                          "in_period": "10u"}
         header, cells_file = self.folder.resolve() / "header.spice", self.folder.resolve() / "cells.spice"
-        header.write_text(ngspice.header(corner))
+        header.write_text(ngspice.header(self.corner))
         cells_file.write_text(netlist)
         parameters = " ".join(f"{name}={value}" for name, value in self.timing.items())
         sizes = "\n".join(f".param {name}={value:.6g}" for name, value in self.values.items())
         (self.folder / "refine.sp").write_text(
-            f"{title} (refinement at {corner.name}; IN's timing and every size are parameters)\n"
+            f"{title} (refinement at {self.corner.name}; IN's timing and every size are parameters)\n"
             f".include {header}\n.param {parameters}\n{sizes}\n.include {cells_file}\n{circuit}"
             f"* THE BOOTSTRAP BENCH'S SWITCH AND LOAD\n{copy}.end\n")
         ramp_title, ramp, self.ramp_arguments = powerup_circuit()
         (self.folder / "powerup.sp").write_text(
-            f"{ramp_title} (refinement at {corner.name}; every size is a parameter)\n"
+            f"{ramp_title} (refinement at {self.corner.name}; every size is a parameter)\n"
             f".include {header}\n{sizes}\n.include {cells_file}\n{ramp}.end\n")
         self.devices = stress.flatten(netlist, CELL, "xdut", PORTS)
-        self.runs = 0
+        self.present = device_names(cells)
         self.held = {}
         self.session = self.start("refine.sp")
         self.ramp = self.start("powerup.sp")
-        self.loads = 2
+        self.loads += 2
 
     def start(self, deck):
         session = ngspice.Session(self.folder / Path(deck).stem)
@@ -398,7 +435,10 @@ class Worker:
         return transient_figures(raw, self.devices)
 
     def evaluate(self, cells, low_vdd=False, static=True):
-        """Every figure of the loop at this corner for one candidate."""
+        """Every figure of the loop at this corner for one candidate; the decks are loaded again where the
+        candidate adds or leaves out a device."""
+        if device_names(cells) != self.present:
+            self.load(cells)
         figures = self.transient("transient", self.corner.vdd, cells)
         figures["slower_ns"] = max(figures["delay_to_vnn_ns"], figures["delay_to_gnd_ns"])
         if static:

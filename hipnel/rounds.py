@@ -159,41 +159,48 @@ def sample_delays(samples):
 
 
 def check(views, folder, crossing, workers, limits=kit.LIMITS):
-    """`signoff sim` of END_BENCHES after extraction with the mismatch row at its count of samples, then of the
-    transient bench at 1.3 V without mismatch at the low supply row's corner and at the crossing (a name). signoff
-    exits with 1 where a row is missed, which is recorded; a value that the report prints and signoff left out
-    fails."""
+    """Three `signoff sim` runs after extraction: END_BENCHES at their rows' corners without mismatch, the transient
+    bench at the mismatch row's corner with its count of samples, and the transient bench at 1.3 V without mismatch
+    at that corner and at the crossing (a name). signoff exits with 1 where a row is missed, which is recorded; a
+    value that the report reads and signoff left out fails."""
     folder = Path(folder)
     defines = [word for define in views.defines() for word in ("-D", define)]
     count = int(refine.rows(limits)[LOW_VDD_ROW]["samples"])
-    end = ["signoff", "sim", str(spice.shown(CONFIG)), *END_BENCHES, "--samples", str(count), "-j", str(workers),
-           "--out", str(spice.shown(folder / "signoff")), *defines]
-    code, stdout = signoff(end, folder / "signoff", "the check after extraction", (0, 1))
-    missed = [line for line in stdout.splitlines() if line.startswith("row ") and ", met " not in line]
-    values = read_values(folder / "signoff" / "spec" / "values.csv")
+    low = list(refine.rows(limits)[LOW_VDD_ROW]["corners"])
+
+    def sim(config, benches, out, what, *options):
+        command = ["signoff", "sim", str(spice.shown(config)), *benches, *options, "-j", str(workers),
+                   "--out", str(spice.shown(folder / out)), *defines]
+        code, stdout = signoff(command, folder / out, what, (0, 1))
+        missed = [line for line in stdout.splitlines() if line.startswith("row ") and ", met " not in line]
+        return command, code == 0 and not missed, missed, read_values(folder / out / "spec" / "values.csv")
+
+    # signoff sim 1.6c given --samples N runs N samples of every row of the benches named (signoff/pending,
+    # sim:samples), so the mismatch row runs alone.
+    rows = sim(CONFIG, END_BENCHES, "signoff", "the check after extraction", "--samples", "0")
+    sampled = sim(CONFIG, ("transient",), "samples", "the mismatch samples after extraction", "--corner",
+                  ",".join(low), "--samples", str(count))
+    places = [*low, crossing]
+    edged = sim(crossings.CONFIG, ("transient",), "low_vdd", "the 1.3 V edges after extraction", "--corner",
+                ",".join(places), "--at", f"vdd={refine.LOW_VDD:g}", "--samples", "0")
+    values = rows[3]
     spec = [corner.name for corner in kit.corners(limits)]
     absent = [f"{row} at {corner}" for names in END_ROWS.values() for row in names for corner in spec
               if corner not in values.get(row, {})]
     if absent:
         raise RoundError(f"signoff sim left no value of {', '.join(absent)}")
-    samples = read_samples(values, folder / "signoff")
+    samples = read_samples(sampled[3], folder / "samples")
     if len(samples) != count:
         raise RoundError(f"signoff sim left {len(samples)} samples of {LOW_VDD_ROW}, not {count}")
-    low = refine.rows(limits)[LOW_VDD_ROW]["corners"]
-    places = [*low, crossing]
-    edge = ["signoff", "sim", str(spice.shown(crossings.CONFIG)), "transient", "--corner", ",".join(places),
-            "--at", f"vdd={refine.LOW_VDD:g}", "--samples", "0", "-j", str(workers),
-            "--out", str(spice.shown(folder / "low_vdd")), *defines]
-    signoff(edge, folder / "low_vdd", "the 1.3 V edges after extraction", (0, 1))
-    edge_values = read_values(folder / "low_vdd" / "spec" / "values.csv")
     edges = {}
     for place in places:
         where = f"{place} vdd={refine.LOW_VDD:g}"
-        found = [edge_values.get(row, {}).get(where) for row in ("delay_to_vnn", "delay_to_gnd")]
+        found = [edged[3].get(row, {}).get(where) for row in ("delay_to_vnn", "delay_to_gnd")]
         if None in found:
             raise RoundError(f"signoff sim left no delay at {where} in {folder / 'low_vdd'}")
         edges[place] = max(found)
-    return Check([end, edge], code == 0 and not missed, missed, values, samples, edges)
+    met = rows[1] and sampled[1]
+    return Check([rows[0], sampled[0], edged[0]], met, rows[2] + sampled[2], values, samples, edges)
 
 
 # THE DESIGN MARGINS AFTER EXTRACTION

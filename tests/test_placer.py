@@ -72,12 +72,13 @@ def test_device_placed_twice_fails(tmp_path):
 
 def test_well_with_no_tap_fails(tmp_path):
     with pytest.raises(LayoutError, match="well nmos has no tap"):
-        plan_with(tmp_path, 'net = "vss"\ntap = "strip"\n', 'net = "vss"\n')
+        plan_with(tmp_path, 'name = "nmos"\nkind = "substrate"\nnet = "vss"\ntap = "strip"\n',
+                  'name = "nmos"\nkind = "substrate"\nnet = "vss"\n')
 
 
 def test_device_in_a_well_of_the_wrong_kind_fails(tmp_path):
     with pytest.raises(LayoutError, match="inv1n is a nfet_01v8; a nwell well holds pfet_01v8"):
-        plan_with(tmp_path, 'kind = "substrate"', 'kind = "nwell"')
+        plan_with(tmp_path, 'name = "nmos"\nkind = "substrate"', 'name = "nmos"\nkind = "nwell"')
 
 
 def test_net_without_a_track_fails(tmp_path):
@@ -89,7 +90,7 @@ def test_net_without_a_track_fails(tmp_path):
     ('channel = "chain"\nx = 0\ny = 0', 'channel = "spine"\nx = 0\ny = 0', "routes to no channel 'spine'"),
     ('right_of = "island"', 'right_of = "nowhere"', "names no well nowhere"),
     ('edge = "right"', 'edge = "top"', "pin vss: edge 'top' is neither left nor right"),
-    ('kind = "substrate"', 'kind = "pwell"', "well nmos is of kind 'pwell'"),
+    ('name = "nmos"\nkind = "substrate"', 'name = "nmos"\nkind = "pwell"', "well nmos is of kind 'pwell'"),
     ('align = "channel"\n\n# ONE', 'align = "channel"\nspacing = 2\n\n# ONE', "unknown well.spacing"),
     ('cell = "hipnel_bootsw"', 'cell = "hipnel_bootsw"\nrows = 2', "unknown rows"),
 ])

@@ -337,3 +337,51 @@ def test_the_loop_agrees_with_signoff_sim_after_extraction(tmp_path):
     slower = max(edges[row]["ss_cold vdd=1.3"] for row in ("delay_to_vnn", "delay_to_gnd"))
     assert loop["powerup_n1_v"] == pytest.approx(ramp, abs=0.02)
     assert loop["low_vdd_delay_ns"] == pytest.approx(slower, rel=0.05)
+
+
+# N2'S LOAD, A DEVICE THAT IS THERE OR NOT
+def with_load(width):
+    values = dict(refine.starts(refine.cells_of(design.TABLE)), n2_load=width)
+    return refine.sized(values, refine.cells_of(design.TABLE))
+
+
+@pytest.mark.parametrize("width, present", [(0.0, False), (0.41, False), (0.42, True), (4.0, True)])
+def test_n2_load_is_left_out_below_the_least_width(width, present):
+    cells = with_load(width)
+    assert ("cn2" in cells["hipnel_bootsw"]) is present
+    if present:
+        assert cells["hipnel_bootsw"]["cn2"] == design.Device("cn2", "nfet_01v8", width, 2.0)
+        assert refine.starts(cells)["n2_load"] == width
+    else:
+        assert refine.starts(cells)["n2_load"] == 0.0
+
+
+def test_the_switch_schematic_writes_n2_load_only_where_the_table_has_it():
+    with_cn2 = spice.render("hipnel_bootsw.spice.j2", "hipnel_bootsw", devices=with_load(4.0)["hipnel_bootsw"])
+    without = spice.render("hipnel_bootsw.spice.j2", "hipnel_bootsw", devices=with_load(0.0)["hipnel_bootsw"])
+    assert "XCN2 vss n2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 " in with_cn2
+    assert "CN2" not in without and without == spice.render("hipnel_bootsw.spice.j2", "hipnel_bootsw")
+
+
+@pytest.mark.parametrize("width", [0.0, 4.0])
+def test_the_switch_floorplan_draws_the_load_well_only_with_n2_load(tmp_path, width):
+    from hipnel import layout
+    table = tmp_path / "table.toml"
+    table.write_text(design.table_text("test table", with_load(width), design.islands()))
+    plan = layout.plan("hipnel_bootsw", table)
+    loads = [shape for shape in plan.drawing.instances if shape["name"] == "xcn2"]
+    assert len(loads) == (1 if width else 0)
+    if not width:
+        assert plan.height == layout.plan("hipnel_bootsw").height
+
+
+@pytest.mark.ngspice
+def test_a_worker_loads_its_decks_again_when_n2_load_comes_and_goes(tmp_path):
+    worker = refine.Worker(kit.corner("tt"), tmp_path, refine.cells_of(design.TABLE))
+    try:
+        figures = [worker.evaluate(with_load(width), static=False) for width in (0.0, 4.0, 0.0)]
+    finally:
+        worker.close()
+    assert worker.loads == 6
+    assert figures[1]["energy_pj"] > figures[0]["energy_pj"] + 0.3
+    assert figures[2]["energy_pj"] == pytest.approx(figures[0]["energy_pj"], rel=1e-9)

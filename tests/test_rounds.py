@@ -70,7 +70,7 @@ import sys
 from pathlib import Path
 out = Path(sys.argv[sys.argv.index("--out") + 1])
 (out / "spec").mkdir(parents=True)
-low = "low_vdd" in out.name
+run = out.name
 {body}
 """
 
@@ -101,9 +101,13 @@ EDGES = (VALUES + "delay_to_vnn,ss_cold vdd=1.3,7.1,ns,layout\ndelay_to_gnd,ss_c
          "delay_to_vnn,sf_m40_caph_1v3 vdd=1.3,8.2,ns,layout\ndelay_to_gnd,sf_m40_caph_1v3 vdd=1.3,8.8,ns,layout\n")
 
 
-def signoff_body(values, edges=EDGES, code=0, printed=""):
-    return (f"if low:\n    (out / 'spec' / 'values.csv').write_text({edges!r})\n    sys.exit(0)\n"
-            f"(out / 'spec' / 'values.csv').write_text({values!r})\n{SAMPLE_LOGS}print({printed!r})\nsys.exit({code})")
+def signoff_body(values, samples=SAMPLES, edges=EDGES, code=0, printed=""):
+    """A stand-in for the three runs of the check: the rows, the samples and the 1.3 V edges, told apart by their
+    --out folder's name."""
+    return (f"if run == 'low_vdd':\n    (out / 'spec' / 'values.csv').write_text({edges!r})\n    sys.exit(0)\n"
+            f"if run == 'samples':\n    (out / 'spec' / 'values.csv').write_text({VALUES + samples!r})\n"
+            + "".join("    " + line + "\n" for line in SAMPLE_LOGS.splitlines()) + "    sys.exit(0)\n"
+            f"(out / 'spec' / 'values.csv').write_text({values!r})\nprint({printed!r})\nsys.exit({code})")
 
 
 def checked(tmp_path):
@@ -112,7 +116,7 @@ def checked(tmp_path):
 
 
 def test_a_check_reads_the_rows_the_samples_and_the_edges(tmp_path, monkeypatch):
-    fake_signoff(tmp_path, monkeypatch, signoff_body(every_row() + SAMPLES))
+    fake_signoff(tmp_path, monkeypatch, signoff_body(every_row()))
     found = checked(tmp_path)
     assert found.met and len(found.samples) == 40
     assert found.edges == {"ss_cold": 7.9, "sf_m40_caph_1v3": 8.8}
@@ -121,32 +125,32 @@ def test_a_check_reads_the_rows_the_samples_and_the_edges(tmp_path, monkeypatch)
 
 def test_a_check_with_a_missed_row_is_recorded_not_met(tmp_path, monkeypatch):
     printed = "row junction_forward, missed after extraction: 0.36 V (at most 0.3) at ss_cold"
-    fake_signoff(tmp_path, monkeypatch, signoff_body(every_row() + SAMPLES, code=1, printed=printed))
+    fake_signoff(tmp_path, monkeypatch, signoff_body(every_row(), code=1, printed=printed))
     found = checked(tmp_path)
     assert not found.met and found.missed == [printed]
 
 
 def test_a_check_that_signoff_cannot_run_fails(tmp_path, monkeypatch):
-    fake_signoff(tmp_path, monkeypatch, signoff_body(every_row() + SAMPLES, code=2, printed="SIGNOFF ERROR"))
+    fake_signoff(tmp_path, monkeypatch, signoff_body(every_row(), code=2, printed="SIGNOFF ERROR"))
     with pytest.raises(rounds.RoundError, match="exited with 2"):
         checked(tmp_path)
 
 
 def test_a_check_that_leaves_a_row_out_fails(tmp_path, monkeypatch):
-    fake_signoff(tmp_path, monkeypatch, signoff_body(every_row(skip=[("powerup_n1", "ff_hot")]) + SAMPLES))
+    fake_signoff(tmp_path, monkeypatch, signoff_body(every_row(skip=[("powerup_n1", "ff_hot")])))
     with pytest.raises(rounds.RoundError, match="powerup_n1 at ff_hot"):
         checked(tmp_path)
 
 
 def test_a_check_short_of_its_samples_fails(tmp_path, monkeypatch):
-    fake_signoff(tmp_path, monkeypatch, signoff_body(every_row() + SAMPLES.split("\n", 1)[1]))
+    fake_signoff(tmp_path, monkeypatch, signoff_body(every_row(), samples=SAMPLES.split("\n", 1)[1]))
     with pytest.raises(rounds.RoundError, match="left 39 samples of low_vdd_switching, not 40"):
         checked(tmp_path)
 
 
 def test_a_check_without_the_crossing_edge_fails(tmp_path, monkeypatch):
     edges = "\n".join(EDGES.splitlines()[:3]) + "\n"
-    fake_signoff(tmp_path, monkeypatch, signoff_body(every_row() + SAMPLES, edges=edges))
+    fake_signoff(tmp_path, monkeypatch, signoff_body(every_row(), edges=edges))
     with pytest.raises(rounds.RoundError, match="no delay at sf_m40_caph_1v3 vdd=1.3"):
         checked(tmp_path)
 

@@ -45,7 +45,8 @@ Each terminal climbs to its net's track on metal1, and a strip takes the termina
 names the pins on the left and right cell edges, the instances of built cells with their orientation (`N`, `FN`, `S`,
 `FS`), the drops that take an instance's pin out of its edge and down on metal3 to a track, the nets whose routes must
 be equal in length, and the boost capacitor with the stack that climbs from its top plate's track to metal4.
-`hipnel.placer` realises any floorplan and refuses one that does not fit, naming the part: two wells closer than the
+A device entry written `{name = "cn2", optional = true}` holds a place for a device that the table may leave out,
+and a well whose devices are all such and absent is not drawn. `hipnel.placer` realises any floorplan and refuses one that does not fit, naming the part: two wells closer than the
 kit's spacing, wires of two nets closer than 0.14 um, an island too small for its row, a device without a well, a well
 without a tap, an instance inside another's halo. The devices, their sizes and their nets come from the cell's
 schematic. Multi-finger devices are drawn with a riser on every contact column and every gate; 1.8 V devices of
