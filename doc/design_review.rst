@@ -563,8 +563,14 @@ Cases of the fourth review
      - high
      - Planned: the N2 hold capacitor and the third inverter become refinement variables, the power-up peak
        is in the loop, and the deep n-well tied to VSS is evaluated against them.
-     - Not built yet. The work item that closes the rows after extraction builds it: the transient and standby
-       benches at three corners and the worst crossing on each round's extraction, with the design margins.
+     - Part built. N2's load (``n2_load``: a 2 um long ``nfet_01v8`` from N2 to VSS, left out of the table below
+       0.42 um, drawn above the channel where the table has it) and the third PMOS (``inv3p_scale``) are
+       variables of the loop, which runs at the three corners and the worst crossing at 1.3 V on each round's
+       extraction (E2). In the loop at ss_cold on the extraction of the committed layout, a 4 um load lowered
+       the power-up peak of N1 from 0.341 to 0.224 V and raised the energy from 7.45 to 8.24 pJ and the slower
+       1.3 V edge from 8.95 to 9.81 ns (one worker run on the tree of c53f733). The switch with a 4 um load was
+       drawn and passed DRC and LVS (``signoff run --only drc,lvs`` on those views). The deep n-well tied to VSS
+       and the closing of the rows are the next work item's.
    * - E7
      - Each corner kept from the crossings adds up to 160 s of spec and 314 s of faults, because each
        simulating fault reruns its row at every corner.

@@ -158,6 +158,25 @@ def sample_delays(samples):
     return sum(1 for figures in samples.values() if figures["switched"] == 1), min(slower), max(slower)
 
 
+ROW_LINE = re.compile(r"^row (\S+), (\w[\w ]*?)(?: on the \w+| after extraction)?:")
+
+
+def unmet(printed, limits=kit.LIMITS):
+    """The lines that signoff sim printed of each binding row of the specification that it did not find met; a
+    stretch row and a row without a limit gate nothing. A row line that cannot be read fails."""
+    binding = {name for name, row in refine.rows(limits).items() if not row.get("stretch")}
+    found = []
+    for line in printed.splitlines():
+        if not line.startswith("row "):
+            continue
+        match = ROW_LINE.match(line)
+        if not match:
+            raise RoundError(f"cannot read signoff's line {line!r}")
+        if match.group(1) in binding and match.group(2) not in ("met", "measured"):
+            found.append(line)
+    return found
+
+
 def check(views, folder, crossing, workers, limits=kit.LIMITS):
     """Three `signoff sim` runs after extraction: END_BENCHES at their rows' corners without mismatch, the transient
     bench at the mismatch row's corner with its count of samples, and the transient bench at 1.3 V without mismatch
@@ -171,9 +190,9 @@ def check(views, folder, crossing, workers, limits=kit.LIMITS):
     def sim(config, benches, out, what, *options):
         command = ["signoff", "sim", str(spice.shown(config)), *benches, *options, "-j", str(workers),
                    "--out", str(spice.shown(folder / out)), *defines]
-        code, stdout = signoff(command, folder / out, what, (0, 1))
-        missed = [line for line in stdout.splitlines() if line.startswith("row ") and ", met " not in line]
-        return command, code == 0 and not missed, missed, read_values(folder / out / "spec" / "values.csv")
+        _, stdout = signoff(command, folder / out, what, (0, 1))
+        missed = unmet(stdout, limits)
+        return command, not missed, missed, read_values(folder / out / "spec" / "values.csv")
 
     # signoff sim 1.6c given --samples N runs N samples of every row of the benches named (signoff/pending,
     # sim:samples), so the mismatch row runs alone.

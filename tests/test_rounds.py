@@ -219,3 +219,21 @@ def test_the_committed_views_are_the_built_ones():
     views = rounds.committed()
     assert views.defines() == ["views=build", f"table={design.TABLE.relative_to(design.TABLE.parents[1])}"]
     assert kit.corner("ss_cold").name in [corner.name for corner in kit.corners()]
+
+
+# WHAT SIGNOFF PRINTED OF EACH ROW
+PRINTED = """row out_vnn_level, met: 0.00193863 mV (at most 50) at ff_hot; 3 values from 1.7e-05 to 0.0019386
+row junction_forward, missed: 0.35979 V (at most 0.3) at ss_cold; 3 values from 0.32204 to 0.35979, 3 outside
+row vdd_1v0_switching, missed: 0 (at least 1) at tt vdd=1.0; 3 values from 0 to 1, 2 outside
+row energy_tt, measured: 7.9063 pJ (no limit) at tt
+row boot_low, met on the schematic: -1.3 V (at most -1.15) at tt
+"""
+
+
+def test_only_binding_rows_that_signoff_did_not_find_met_are_unmet():
+    assert rounds.unmet(PRINTED) == [PRINTED.splitlines()[1]]
+
+
+def test_a_row_line_that_cannot_be_read_fails():
+    with pytest.raises(rounds.RoundError, match="cannot read signoff's line"):
+        rounds.unmet(PRINTED + "row boot_low at tt\n")
