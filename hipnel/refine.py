@@ -43,8 +43,8 @@ LOW_VDD_ROW = "low_vdd_switching"
 # forward bias this far inside the design margin; the power-up peak of N1 runs in the loop itself.
 FORWARD_MARGIN_V = 0.05
 # The loop runs the 1.3 V point at ss_cold without mismatch. The 40 samples of the sign-off at a1d4691 spread their
-# slower edge from 8.69 to 10.87 ns about a median of about 9.6 ns, so the slowest lay about 1.2 ns above the middle;
-# the loop holds the nominal edge this far inside the margin on the slowest sample.
+# slower edge from 8.69 to 10.87 ns, and the design review (E4) gives their delay to VSS a mean of 9.55 ns, so the
+# slowest lay about 1.3 ns above the mean; the loop holds the nominal edge 1.2 ns inside the margin on the slowest.
 SPREAD_NS = 1.2
 
 
@@ -628,8 +628,11 @@ def search(evaluate, cells, budget, corners, bounds_, objective_corner="tt", var
 
 
 def nearest(candidates):
-    """The candidate whose least margin is greatest, the earlier of two equal ones."""
-    return max(candidates, key=lambda candidate: (candidate.worst[1], -candidate.number))
+    """The candidate that misses fewest of its flags (a point that stops switching is never nearer than one that
+    switches), then whose least margin is greatest, the earlier of two equal ones."""
+    def missed_flags(candidate):
+        return sum(1 for (_, figure), margin in candidate.margins.items() if figure in candidate.flags and margin < 0)
+    return max(candidates, key=lambda candidate: (-missed_flags(candidate), candidate.worst[1], -candidate.number))
 
 
 # THE LOOP

@@ -342,6 +342,7 @@ class Rounds:
     held: bool              # the rows after extraction met, with the design margins, corners and crossings
     chosen: Round           # the round whose table is written, or None
     seconds: float
+    asked: int = ROUNDS     # the rounds asked for
 
 
 def run(rounds=ROUNDS, budget=refine.BUDGET, workers=None, folder=FOLDER, start=None, log=print,
@@ -378,7 +379,7 @@ def run(rounds=ROUNDS, budget=refine.BUDGET, workers=None, folder=FOLDER, start=
             final = swept(latest, folder / "final", workers)
             held = judged_with(last, final, limits)
     chosen = next((found for found in reversed(done) if found.check.met), None)
-    outcome = Rounds(done, final, held, chosen, time.monotonic() - began)
+    outcome = Rounds(done, final, held, chosen, time.monotonic() - began, rounds)
     text = report_text(outcome, workers)
     spice.write(folder / "report.txt", text)
     if chosen is None:
@@ -401,8 +402,8 @@ def report_text(outcome, workers):
     spec = [corner.name for corner in kit.corners()]
     lines = [f"Refinement in rounds, written by `hipnel refine` (hipnel/rounds.py and hipnel/refine.py), starting "
              f"from the sizes of {spice.shown(design.TABLE)} and the extraction of their layout.",
-             f"{len(outcome.rounds)} round(s) of at most {ROUNDS}; signoff ran on {workers} cores. Wall time on this "
-             f"machine: {outcome.seconds:.0f} s.",
+             f"{len(outcome.rounds)} of the {outcome.asked} rounds asked (at most {ROUNDS}); signoff ran on {workers} "
+             f"cores. Wall time on this machine: {outcome.seconds:.0f} s.",
              "Design margins after extraction: " + ", ".join(
                  f"{name} {value:g}" for name, value in (("junction_forward (V)", refine.FORWARD_V),
                                                          ("slowest sample at 1.3 V (ns)", refine.SAMPLES_NS),

@@ -151,6 +151,16 @@ def test_search_that_spends_its_budget_without_a_passing_point_gives_the_nearest
 
 
 @pytest.mark.parametrize("order", [1, -1])
+def test_a_point_that_stops_switching_is_never_the_nearest_in_either_order(order):
+    """The one that stops switching misses its flag by 1 of its bound; the other misses its delay by 1.2."""
+    bounds = [bound("delay_to_vnn_ns", "max", 5.0), refine.Bound("switched", "min", 1, "test", flag=True)]
+    found = [refine.judge(1, {}, {}, {"tt": {"energy_pj": 5.0, "delay_to_vnn_ns": 4.0, "switched": 0.0}}, bounds, "tt"),
+             refine.judge(2, {}, {}, {"tt": {"energy_pj": 5.0, "delay_to_vnn_ns": 11.0, "switched": 1.0}}, bounds,
+                          "tt")][::order]
+    assert refine.nearest(found).number == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
 def test_the_nearest_is_the_one_of_greatest_least_margin_in_either_order(order):
     found = [candidate(1, 5.0, 5.4), candidate(2, 4.0, 5.1), candidate(3, 3.0, 5.3)][::order]
     assert refine.nearest(found).number == 2
