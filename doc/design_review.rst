@@ -520,7 +520,13 @@ Cases of the fourth review
        sim`` of the power-up bench on the extracted netlist, and the slower edge at 1.3 V as 8.947 ns against
        9.405 ns (4.9% apart, inside the 5% of the test; the loop carries no wire resistance). Run on the tree
        of 7988a0f. ``tests/test_diffusion.py``: the written areas and perimeters of a two-finger NMOS and a
-       three-finger PMOS against Magic's flat extraction of their layout, summed by net.
+       three-finger PMOS against Magic's flat extraction of their layout, summed by net. One round of ``make
+       refine ROUNDS=1`` from the committed point on a clean clone of 5d1d657 (2627 s: the sweep 1452 s, the
+       loop's 100 points 547 s) found no point that held every bound of the loop; at the point it drew, the loop
+       read the power-up peak of N1 within 0.006 V and the energy within 1.7% of ``signoff sim`` after
+       extraction, but the delays 5 to 7% short, the slower 1.3 V edge at ss_cold 9.21 against 9.90 ns and the
+       one at the worst crossing (sf_m40_caph_1v3) 13.94 against 15.98 ns, so away from the committed point
+       the loop's edges are optimistic by more than the 5% of the test.
    * - E3
      - ``junction_forward`` reads 0.361 V at ss_cold after extraction: N1 floats at about 40% of the ramping
        VDD at power-up and its coupling to VDD lifts it above MN2's source, a 100 ps fall of IN kicks the
