@@ -98,12 +98,9 @@ def sweep(workers, config=CONFIG, folder=SWEEP, defines=()):
     began = time.monotonic()
     for command, out in runs:
         try:
-            code, _, stderr, log = values_file.run(command, out, "the sweep")
+            values_file.checked(command, out, "the sweep", (0, 1))
         except values_file.ValuesError as error:
             raise CrossingError(str(error)) from None
-        if code not in (0, 1):
-            raise CrossingError(f"`{' '.join(command)}` exited with {code} (see {log}): "
-                                f"{stderr.strip()[-300:] or 'it printed no reason'}")
     return runs, time.monotonic() - began
 
 

@@ -252,9 +252,7 @@ class Placer:
         self.table = table
         self.subcells = subcells or {}
         self.draw = Drawing()
-        # A well whose every device is optional and absent from the schematic is not drawn.
-        self.well_data = {name: entry for name, entry in entries(floorplan, "well").items()
-                          if not entry.get("devices") or any(self.wanted(item) for item in entry["devices"])}
+        self.well_data = self.present_wells(entries(floorplan, "well"))
         self.channel_data = entries(floorplan, "channel")
         self.instance_data = entries(floorplan, "instance")
         self.wells = {}
@@ -268,10 +266,18 @@ class Placer:
     def fail(self, message):
         raise LayoutError(f"{self.cell}: {message}")
 
-    def wanted(self, item):
-        """Whether a well's device entry is drawn: a name always, a table with optional = true only where the
-        schematic has the device."""
-        return isinstance(item, str) or not item.get("optional") or item.get("name") in self.devices
+    def present_wells(self, wells):
+        """The wells with each device entry written {name = ..., optional = true} left out where the schematic lacks
+        the device, and a well left out whose every entry is so."""
+        def wanted(item):
+            return isinstance(item, str) or not item.get("optional") or item.get("name") in self.devices
+
+        found = {}
+        for name, entry in wells.items():
+            devices = [item for item in entry.get("devices", []) if wanted(item)]
+            if devices or not entry.get("devices"):
+                found[name] = dict(entry, devices=devices) if "devices" in entry else entry
+        return found
 
     # DEVICES
     def check_devices(self):
@@ -279,8 +285,6 @@ class Placer:
         for well in self.well_data.values():
             for item in well.get("devices", []):
                 name = item if isinstance(item, str) else item.get("name")
-                if not self.wanted(item):
-                    continue    # a place that the floorplan holds for a device the schematic may have
                 placed.setdefault(name, []).append(f"well {well['name']}")
         capacitor = self.data.get("capacitor", {}).get("device")
         if capacitor:
@@ -326,8 +330,6 @@ class Placer:
             self.fail(f"well {name} has no net")
         row = []
         for item in entry.get("devices", []):
-            if not self.wanted(item):
-                continue
             item = {"name": item} if isinstance(item, str) else item
             device = self.devices[item["name"]]
             if device.model not in KINDS[kind]:

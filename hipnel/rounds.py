@@ -17,7 +17,6 @@ ROUNDS = 3
 FOLDER = ROOT / "build" / "refine"
 REPORT = ROOT / "design" / "refinement_report.txt"
 CONFIG = ROOT / "signoff" / "hipnel.toml"
-CELLS = ("hipnel_bootsw", design.SHIFTER)
 # The benches of the check after extraction, and the rows that the report prints from what they leave
 END_BENCHES = ("levels", "standby", "static", "stress", "bootstrap", "transient", "powerup")
 END_ROWS = {
@@ -31,22 +30,21 @@ END_ROWS = {
 }
 LOW_VDD_ROW = refine.LOW_VDD_ROW
 SAMPLE = re.compile(r"^(\S+) vdd=(\S+) sample (\d+)$")
-# The loop's figure beside the extraction's: (loop figure, what signoff sim gives, its row or its run, the corners)
+# The loop's figure beside the extraction's: (loop figure, the row of the check that gives it or None for the 1.3 V
+# edges' own run, what signoff sim gives, the places: the specification's corners, the low supply row's, the crossing)
 BESIDE = (
-    ("delay_to_vnn_ns", "row delay_to_vnn", "spec"),
-    ("delay_to_gnd_ns", "row delay_to_gnd", "spec"),
-    ("energy_pj", "row energy_cycle", "spec"),
-    ("boot_low_v", "row boot_low", "spec"),
-    ("ivnn_out_vnn_na", "row static_out_vnn", "spec"),
-    ("ivnn_out_gnd_na", "row static_out_gnd", "spec"),
-    ("powerup_n1_v", "row powerup_n1", "spec"),
-    ("forward_bias_v", "row junction_forward (the stress bench, leaked levels and power-up)", "spec"),
-    ("low_vdd_delay_ns", "slower edge at 1.3 V, no mismatch", "low"),
-    ("slower_ns", "slower edge at 1.3 V, no mismatch", "crossing"),
+    ("delay_to_vnn_ns", "delay_to_vnn", "row delay_to_vnn", "spec"),
+    ("delay_to_gnd_ns", "delay_to_gnd", "row delay_to_gnd", "spec"),
+    ("energy_pj", "energy_cycle", "row energy_cycle", "spec"),
+    ("boot_low_v", "boot_low", "row boot_low", "spec"),
+    ("ivnn_out_vnn_na", "static_out_vnn", "row static_out_vnn", "spec"),
+    ("ivnn_out_gnd_na", "static_out_gnd", "row static_out_gnd", "spec"),
+    ("powerup_n1_v", "powerup_n1", "row powerup_n1", "spec"),
+    ("forward_bias_v", "junction_forward", "row junction_forward (the stress bench, leaked levels and power-up)",
+     "spec"),
+    ("low_vdd_delay_ns", None, "slower edge at 1.3 V, no mismatch", "low"),
+    ("slower_ns", None, "slower edge at 1.3 V, no mismatch", "crossing"),
 )
-ROW_OF = {"delay_to_vnn_ns": "delay_to_vnn", "delay_to_gnd_ns": "delay_to_gnd", "energy_pj": "energy_cycle",
-          "boot_low_v": "boot_low", "ivnn_out_vnn_na": "static_out_vnn", "ivnn_out_gnd_na": "static_out_gnd",
-          "powerup_n1_v": "powerup_n1", "forward_bias_v": "junction_forward"}
 
 
 class RoundError(refine.RefineError):
@@ -75,23 +73,18 @@ def signoff(command, out, what, codes=(0,)):
     """A signoff command run from the project's root, its output kept beside its folder: (exit code, stdout).
     Fails where signoff is missing or exits with a code outside those given."""
     try:
-        code, stdout, stderr, log = values_file.run(command, out, what)
+        return values_file.checked(command, out, what, codes)
     except values_file.ValuesError as error:
         raise RoundError(str(error)) from None
-    if code not in codes:
-        said = [line for line in stdout.splitlines() if line.startswith("row ") and ", met " not in line]
-        raise RoundError(f"`{' '.join(command)}` exited with {code} (see {log}): "
-                         + ("; ".join(said) or stderr.strip()[-300:] or "it printed no reason"))
-    return code, stdout
 
 
 def extract(views, workers, config=CONFIG):
     """`signoff extract` of both cells' layouts into the views' extracted folder: the command."""
-    command = ["signoff", "extract", str(spice.shown(config)), *CELLS, "-j", str(workers),
+    command = ["signoff", "extract", str(spice.shown(config)), *spice.CELLS, "-j", str(workers),
                "--out", str(spice.shown(views.extracted.parent / "extract")), "--to", str(spice.shown(views.extracted))]
     command += [word for define in views.defines() for word in ("-D", define)]
     signoff(command, views.extracted.parent / "extract", "the extraction")
-    missing = [cell for cell in CELLS if not (views.extracted / f"{cell}.spice").is_file()]
+    missing = [cell for cell in spice.CELLS if not (views.extracted / f"{cell}.spice").is_file()]
     if missing:
         raise RoundError(f"`{' '.join(command)}` left no extracted netlist of {', '.join(missing)}")
     return command
@@ -470,15 +463,12 @@ def refine_beside(found, spec):
     figures, check_values = found.outcome.chosen.figures, found.check.values
     low = refine.rows()[LOW_VDD_ROW]["corners"]
     rows = []
-    for figure, what, kind in BESIDE:
+    for figure, row, what, kind in BESIDE:
         places = spec if kind == "spec" else low if kind == "low" else [found.crossing]
         for place in places:
             loop_value = figures.get(place, {}).get(figure)
             if loop_value is None:
                 continue
-            if kind == "spec":
-                value = check_values[ROW_OF[figure]][place]
-            else:
-                value = found.check.edges[place]
+            value = check_values[row][place] if row else found.check.edges[place]
             rows.append((figure, what, (place, loop_value, value)))
     return rows

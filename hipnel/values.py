@@ -2,6 +2,7 @@
 that it ran."""
 import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -52,6 +53,20 @@ def run(command, out, what):
         raise ValuesError(f"{command[0]} is not on PATH, so {what} cannot run") from None
     log.write_text(done.stdout + done.stderr)
     return done.returncode, done.stdout, done.stderr, log
+
+
+UNMET = re.compile(r"^row \S+, (?!met\b|measured\b)")
+
+
+def checked(command, out, what, codes=(0,)):
+    """run(), failing where the command exits with a code outside those given, with the lines that it printed of each
+    row it did not find met, or the end of what it wrote to stderr: (exit code, stdout)."""
+    code, stdout, stderr, log = run(command, out, what)
+    if code not in codes:
+        said = [line for line in stdout.splitlines() if UNMET.match(line)]
+        raise ValuesError(f"`{' '.join(command)}` exited with {code} (see {log}): "
+                          + ("; ".join(said) or stderr.strip()[-300:] or "it printed no reason"))
+    return code, stdout
 
 
 def cores():

@@ -237,3 +237,12 @@ def test_only_binding_rows_that_signoff_did_not_find_met_are_unmet():
 def test_a_row_line_that_cannot_be_read_fails():
     with pytest.raises(rounds.RoundError, match="cannot read signoff's line"):
         rounds.unmet(PRINTED + "row boot_low at tt\n")
+
+
+def test_a_signoff_that_exits_with_an_error_names_the_rows_it_did_not_find_met(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, f"print({PRINTED!r})\nsys.exit(2)")
+    with pytest.raises(rounds.RoundError, match="exited with 2") as raised:
+        rounds.signoff(["signoff", "sim", "--out", str(tmp_path / "out")], tmp_path / "out", "the test")
+    said = str(raised.value)
+    assert "row junction_forward, missed" in said and "row vdd_1v0_switching, missed" in said
+    assert "out_vnn_level" not in said and "energy_tt" not in said and "boot_low" not in said
