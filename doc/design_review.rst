@@ -4,8 +4,10 @@ Design review
 These tables follow each finding of the four reviews of the plan, and each fault found while building the switch
 and the shifter, to the fix in the design and to the test or sign-off run that covers it. A row whose part is not
 built yet names the rule that the part must meet and the row of ``signoff/pending`` that holds it open. A figure
-names the run that made it. "The refinement of c6c8d76" is the ``make refine`` run whose sizes are committed, and
-``design/refinement_report.txt``, ``design/standby_hold.txt`` and ``design/bootstrap_report.txt`` are its reports.
+names the run that made it. "The refinement of c6c8d76" is the earlier ``make refine`` run, whose loop hung each
+net's wiring on that net to VSS; the committed sizes are those of round 1 of the refinement in rounds that
+``design/refinement_report.txt`` records, and ``design/standby_hold.txt`` and ``design/bootstrap_report.txt`` are
+their reports.
 
 Findings of the design review
 -----------------------------
@@ -43,21 +45,23 @@ Findings of the design review
      - high
      - Cboost is sized for -1.25 V at the worst corner (ss_cold, low MIM), and ``boot_low`` holds BOOT at or
        below -1.15 V.
-     - the fault ``cboost_halved`` against ``spec:boot_low``.
+     - the fault ``cboost_halved`` against ``spec:boot_low_at_ss_cold``, the limit of ``boot_low`` at
+       ss_cold: -1.107 V on the views of 670af77.
    * - 4
      - A thin-oxide MN1 planted in the SPICE template never reaches the extracted netlist.
      - medium
      - Every model and size is written once, in ``design/hipnel_nls.toml``, and the netlist writer and the
        layout writer both read it.
      - the fault ``mn1_thin_oxide`` (the table, rebuilt with ``make netlists layout``) against
-       ``spec:stress_1v8``: 2.87 V at ff_hot.
+       ``spec:stress_1v8_at_tt``, the limit of ``stress_1v8`` at tt: 2.818 V on the views of 670af77.
    * - 5
      - The standby bench passes a shifter without MN6.
      - high
      - The standby bench pushes OUT with 1 uA for 1 us in each state of IN in standby and reads OUT at the end
        of the push (R1). Without MN6, OUT keeps the 0 V it had until the push and then leaves VSS by volts.
      - ``tests/test_standby.py::test_push_moves_an_undriven_out_that_the_hold_alone_keeps_at_vss`` (ff_hot);
-       the fault ``mn6_removed`` against ``spec:standby_in_low``: 1216 mV at ss_cold.
+       the fault ``mn6_removed`` against ``spec:standby_in_low_at_ss_cold``, the limit of
+       ``standby_in_low`` at ss_cold: 1208 mV on the views of 670af77.
    * - 6
      - A stage node floats in standby and OUT follows VNN when the pump restarts.
      - high
@@ -343,7 +347,8 @@ Found while building the shifter
        (4.95 um against a 0.5/0.5 um pull-down and a 0.42/2 um keeper, the first cut); the refinement of
        c6c8d76 takes 2.99 um. A quarter of that width, 0.75 um, fails ``delay_to_vnn`` (the fault below,
        caught in the CI run of a1d4691).
-     - the fault ``pullup_quarter_width`` against ``spec:delay_to_vnn``.
+     - the fault ``pullup_quarter_width`` against ``spec:delay_to_vnn_at_ss_cold``, the limit of
+       ``delay_to_vnn`` at ss_cold, where OUT never falls (50 ns) on the views of 670af77.
    * - 16
      - At VDD 1.0 V the shifter with the sizes of c6c8d76 switches within 10 ns at no corner. At tt and
        ss_cold OUT does not follow IN within the half-period, and at ff_hot it takes 9.19 and 22.40 ns
@@ -533,58 +538,90 @@ Cases of the fourth review
        first inverter's drain 0.333 V below VSS, and the stage nodes on neighbouring tracks kick each other
        0.306 V above VDD.
      - high
-     - Planned: the island's deep n-well tied to VSS is evaluated first, then an N2 load, short first
-       inverters and stage tracks that switch in opposite directions kept apart (E6).
-     - Not built yet. The work item that closes the rows after extraction builds it: ``junction_forward`` at
-       every corner and crossing, and the power-up peak of N1 in the refinement's loop.
+     - The switch's deep n-well is tied to VSS (its n-well ring on the VSS track), and the PMOS row sits in an
+       n-well of its own on VDD, lifted 1.3 um to keep 4.5 um from it; the first cut reads Cppw at the new bias
+       (0 to 1.3 V of reverse bias). The first inverter and the second PMOS are 0.25 um long. The switch's
+       tracks and the stage's are ordered so that no two neighbours move in opposite directions on an edge of
+       IN (STAGE1 and STAGE2, IN and INB, CROSS1 and CROSS2 apart, BOOT and IN apart). N2's load and the third
+       PMOS are sized by the refinement (E6).
+     - ``doc/junction_trials.md``: ``signoff sim`` of the stress, power-up and transient benches on the
+       extraction of each trial's layout (trees of 670af77 with the listed changes, not committed). The deep
+       n-well on VSS alone took the power-up peak of N1 from 0.341 to 0.244 V and the extraction's N1 to VDD
+       capacitance from 3.09 to 0.52 fF; ``junction_forward`` then came from the first inverter's drain at
+       0.349 V. With the short inverters and the tracks apart it read 0.246, 0.243 and 0.249 V at ss_cold, tt and
+       ff_hot. Equation (1) at the new bias: Cppw 6.96 to 8.85 fF at tt, V1 0.011 to 0.015 V less negative;
+       ``tests/test_v1.py`` and ``tests/test_junction.py`` pass. After the refinement (round 1 of the run that
+       ``design/refinement_report.txt`` records), ``junction_forward`` read 0.2726 V at ss_cold, inside the
+       row and 0.0026 V past the 0.27 V design margin, and 0.251 to 0.273 V at the three corners.
+       ``tests/test_placer.py``: the placer's model of the generator's own n-well against the built GDS, and
+       the PMOS row 0.05 um lower refused for the deep n-well's spacing.
    * - E4
      - 35 of the 40 CI samples switch within 10 ns at 1.3 V and ss_cold after extraction (170 of 200 in a
        longer run). Every failure is the delay to VSS, and the chain from IN to N2 is 62% of the edge.
      - high
-     - Planned: the slowest of the 40 samples is held at 8.5 ns after extraction as a design margin.
-     - Not built yet. ``low_vdd_switching`` runs in CI and stands in ``signoff/pending``; the work item that
-       closes the rows after extraction builds the margin and a 200-sample run at each review.
+     - The first inverter and the second PMOS are short, the chain's tracks are apart, and the slowest of
+       the 40 samples is held at 8.5 ns after extraction as a design margin, a bound of the loop (7.3 ns on its
+       nominal edge) and a figure of each round's check.
+     - ``low_vdd_switching`` in CI. Round 1 of the refinement's run: 40 of 40 samples switch at 1.3 V and
+       ss_cold after extraction, the slower edge 5.41 to 6.48 ns (mean 5.85 ns, standard deviation 0.22 ns),
+       against 35 of 40 and up to 10.87 ns before. The 200-sample run was not made in this work item.
    * - E5
      - The committed sizes do not switch at 1.3 V at sf, -40 C with either passives, a crossing that the
        plan's pairing of temperatures and passives left out. In the kit's parameters sf has the fast NMOS
        and the slow PMOS.
      - high
-     - Planned: every process at -40 C and 125 C, each with low and high passives, at 1.5 V and 1.3 V, on
-       each refinement round's extracted netlist, and the worst 1.3 V crossing as a corner of the loop.
-     - ``make crossings`` (``hipnel crossings sweep``): ``signoff sim`` of the transient and levels benches at
-       the 40 crossings of ``signoff/crossings.toml`` and of the stress bench at the 20 at 1.5 V, on the
-       extracted shifter, and ``doc/crossings.md`` from the ``spec/values.csv`` that it leaves. The sweep named
-       in ``doc/crossings.md`` found 25 of the 40 crossings failing: sf at -40 C and 1.3 V stops switching with
-       either passives, ss at -40 C, high passives and 1.3 V switches in 10.12 ns, every 1.5 V crossing reads
-       ``junction_forward`` 0.322 to 0.376 V, and tt and ff at -40 C, low passives and 1.3 V read 8.015 and
-       8.131 pJ. Each has a row ``build:study:corner_crossings:NAME`` in ``signoff/pending`` with its figure and cause, for the work item
-       that closes the rows, which keeps them as corners. ``tests/test_crossings.py``: a missing and a garbled
-       ``values.csv``, a crossing that the table lacks, a figure just past its limit, a delay of zero and a
-       crossing that never switched, the worst-first order in both orders, the kit's shifts of sf against the
-       parameter file, one crossing's delays against a crossing detection on its raw file, and a pending row for
-       each failing crossing.
+     - Every process at -40 C and 125 C, each with low and high passives, at 1.5 V and 1.3 V, on each
+       refinement round's extracted netlist, and the worst 1.3 V crossing as a corner of the loop. The switch's
+       third PMOS charges Cboost after a hold (E6), so the shifter switches at every crossing. Of the crossings at
+       1.5 V within 10% of a limit, each row's worst is to be kept as a corner of ``signoff/hipnel.toml``: ff,
+       -40 C, high passives for the energy is kept; fs, 125 C, high passives for ``junction_forward`` (0.2942 V)
+       and ``stress_5v0`` is not, because there the bootstrap bench's post script gives no ``boot_low`` (BOOT
+       still at 0.545 V when N2 starts to fall, outside the load curve of its V1 prediction). A
+       crossing at 1.3 V is not kept as a corner, because every row would run at 1.3 V there, and ``boot_low``,
+       specified at 1.5 V, read -1.144 V at 1.3 V (ss, -40 C, high passives, on the refinement's start). Not mended: the energy at -40 C, at eight crossings (below).
+     - The sweep that started round 2 of the refinement's run, on round 1's layout (the committed one), is
+       ``doc/crossings.md`` (1506 s): every crossing switches, and eight read ``energy_cycle`` above 8 pJ, sf at
+       -40 C at 1.3 V (12.65 and 13.05 pJ) and at 1.5 V (8.68 and 9.04 pJ), and tt, ss and ff at -40 C, 1.3 V
+       (8.03 to 8.75 pJ); the refinement's start read 7.40 to 9.76 pJ at those eight, and only sf at -40 C,
+       1.3 V failed. The refinement widened the pull-ups from 2.99 to 3.67 um, and wider pull-ups raise the
+       energy there (``doc/junction_trials.md``); the loop bounded no energy at the crossing, after a first run
+       that bounded it at 8 pJ found no point below 8.64 pJ and traded the energy at tt up to 7.41 pJ. Each of
+       the eight has a row ``build:study:corner_crossings:NAME`` in ``signoff/pending`` with its figure, cause
+       and attempts. ``tests/test_crossings.py`` as before.
    * - E6
      - The trial that met every binding row after extraction at the three corners read ``junction_forward``
        0.326 V and 7.86 pJ at sf, -40 C, and did not switch at 1.3 V there.
      - high
      - Planned: the N2 hold capacitor and the third inverter become refinement variables, the power-up peak
        is in the loop, and the deep n-well tied to VSS is evaluated against them.
-     - Part built. N2's load (``n2_load``: a 2 um long ``nfet_01v8`` from N2 to VSS, left out of the table below
-       0.42 um, drawn above the channel where the table has it) and the third PMOS (``inv3p_scale``) are
-       variables of the loop, which runs at the three corners and the worst crossing at 1.3 V on each round's
-       extraction (E2). In the loop at ss_cold on the extraction of the committed layout, a 4 um load lowered
-       the power-up peak of N1 from 0.341 to 0.224 V and raised the energy from 7.45 to 8.24 pJ and the slower
-       1.3 V edge from 8.95 to 9.81 ns (one worker run on the tree of c53f733). The switch with a 4 um load was
-       drawn and passed DRC and LVS (``signoff run --only drc,lvs`` on those views). The deep n-well tied to VSS
-       and the closing of the rows are the next work item's.
+     - N2's load (``n2_load``: a 2 um long ``nfet_01v8`` from N2 to VSS, left out of the table below 0.42 um,
+       drawn above the channel where the table has it) and the third PMOS (``inv3p_scale``, now 0.5 to 5 times
+       a first cut of 0.84 / 0.35 um) are variables of the loop, which runs at the three corners and the worst
+       crossing at 1.3 V on each round's extraction (E2). N2 lies on the switch's top track, so that the load's
+       drop crosses no other; Cboost's side is held at 9 um or more, where its bottom plate reaches that track.
+       A short third PMOS follows VDD's ramp at power-up and lifts N1 through Cboost to 0.59 V whatever N2's
+       load, and a long one cannot charge Cboost after a hold at sf, -40 C and 1.3 V, so its length is 0.35 um.
+     - ``doc/junction_trials.md``, trials 3 to 7. Round 1 of the refinement's run chose N2's load 3.83 um and
+       INV3P 1.66 / 0.35 um, and after extraction met every binding row at the three corners with energy 6.89
+       to 6.96 pJ, and the slower edge 7.24 ns at the worst crossing at 1.3 V (sf_m40_capl_1v3); the energy
+       there read 12.65 pJ (E5). A probe of the loop's points, each drawn with ``hipnel layout``, found every
+       combination of the chain's strength, the third PMOS and the load at their bounds drawable, and Cboost
+       below 9 um not.
    * - E7
      - Each corner kept from the crossings adds up to 160 s of spec and 314 s of faults, because each
        simulating fault reruns its row at every corner.
      - medium
-     - Planned: a simulating fault aims at a project row that holds the same limit at the one corner where
-       the fault is caught, and failing crossings are merged into as few kept corners as possible.
-     - Not built yet. The work item that closes the rows after extraction builds it, with ``.ci/run`` step
-       times before and after each kept corner.
+     - Part built. Each simulating fault aims at a project row with the limit of its specification row at
+       the one corner where the patched copy misses it furthest (``boot_low``, ``delay_to_vnn`` and
+       ``standby_in_low`` at ss_cold, ``stress_1v8`` at tt), and the specification's rows still run at every
+       corner in the spec step. Merging the failing crossings into as few kept corners as possible is still
+       planned.
+     - ``signoff run signoff/hipnel.toml --only faults -j 3`` on the views of 670af77 caught all five faults.
+       The four simulating faults took 12, 21, 317 and 478 s against 24, 44, 827 and 1257 s with their rows
+       at every corner. The step took 3729 s against 3735 s, because with ``--only`` it also runs the whole
+       specification without a fault on one core (3152 and 2389 s, the machine busier in the second run),
+       and the last fault waited for it. The work item that closes the rows after extraction measures
+       ``.ci/run`` step times before and after each kept corner.
    * - E8
      - ``wiring.annotate`` leaves out, without an error, any net that the schematic does not name
        (``tests/test_wiring.py`` asserts it), cannot place a capacitor between two cells, and loses the

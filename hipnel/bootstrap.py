@@ -32,12 +32,12 @@ def junction_charge(junction, area, perimeter, temp, reverse):
             + depletion_charge(cjsw * perimeter, php, junction.mjsw.value, reverse))
 
 
-def cppw(junction, area, perimeter, temp, vdd, n1_from, n1_to):
-    """The island junction's charge over N1's swing, as a capacitance (F); the deep n-well sits at VDD."""
+def cppw(junction, area, perimeter, temp, dnw, n1_from, n1_to):
+    """The island junction's charge over N1's swing, as a capacitance (F), with the deep n-well at dnw (V)."""
     if n1_from == n1_to:
         raise BootstrapError("N1 does not move, so Cppw is undefined")
-    charge = (junction_charge(junction, area, perimeter, temp, vdd - n1_to)
-              - junction_charge(junction, area, perimeter, temp, vdd - n1_from))
+    charge = (junction_charge(junction, area, perimeter, temp, dnw - n1_to)
+              - junction_charge(junction, area, perimeter, temp, dnw - n1_from))
     return charge / (n1_from - n1_to)
 
 
@@ -153,8 +153,10 @@ def predict(corner, table=design.TABLE, vb0=0.0, vn1=0.0, vdd=None, temp=None, c
         with tempfile.TemporaryDirectory(prefix="hipnel-load-") as scratch:
             curve = load_curve(dataclasses.replace(corner, temp=temp), devices, load, vdd, Path(folder or scratch))
 
+    dnw = design.deep_nwell_level(CELL, vdd)
+
     def island(v1):
-        return cppw(junction, area, perimeter, temp, vdd, vn1, v1) if linear_cppw is None else linear_cppw
+        return cppw(junction, area, perimeter, temp, dnw, vn1, v1) if linear_cppw is None else linear_cppw
 
     def residual(v1):
         return v1 - equation(cboost, island(v1), curve.between(vb0, v1), vdd, vb0, vn1)

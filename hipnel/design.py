@@ -6,6 +6,7 @@ from . import ROOT
 
 TABLE = ROOT / "design" / "hipnel_nls.toml"
 FIRST_CUT = ROOT / "design" / "first_cut.toml"
+FLOORPLANS = ROOT / "floorplans"
 SHIFTER = "hipnel_nls"
 
 
@@ -71,6 +72,26 @@ def island(cell, path=TABLE):
     if not entry:
         raise DesignError(f"{path}: {cell} has no island")
     return float(entry["pwell_w"]), float(entry["pwell_h"])
+
+
+# The nets that a deep n-well's ring may be tied to
+WELL_TIES = ("vdd", "vss")
+
+
+def deep_nwell(cell, folder=FLOORPLANS):
+    """The net of the ring that ties the deep n-well under a cell's island, from its floorplan."""
+    path = Path(folder) / f"{cell}.toml"
+    rings = [well.get("ring") for well in load(path).get("well", []) if well.get("kind") == "island"]
+    if len(rings) != 1:
+        raise DesignError(f"{path}: {len(rings)} islands, where the deep n-well's tie needs one")
+    if rings[0] not in WELL_TIES:
+        raise DesignError(f"{path}: the island's ring is on {rings[0]!r}, not on {' or '.join(WELL_TIES)}")
+    return rings[0]
+
+
+def deep_nwell_level(cell, vdd, folder=FLOORPLANS):
+    """The deep n-well's level (V) against VSS under a cell's island, at a supply of vdd."""
+    return vdd if deep_nwell(cell, folder) == "vdd" else 0.0
 
 
 def islands(path=TABLE):

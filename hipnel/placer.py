@@ -5,7 +5,7 @@ from . import ROOT, design
 from .geometry import CONTACT, M1_WIDTH, M2_WIDTH, TAP, Drawing, LayoutError, Rect, snap
 from .mos import GATE_TO_DIFF_CONTACT, Mos, check_device
 
-FLOORPLANS = ROOT / "floorplans"
+FLOORPLANS = design.FLOORPLANS
 
 # KIT RULES (um)
 NWELL_OUTSIDE_DNW = 0.4  # nwell.5a: ring from 0.4 outside to 1.03 inside the deep n-well edge
@@ -19,6 +19,7 @@ LV_DIFF = 0.27
 DIFF_TO_TAP = 0.27
 POLY_CONTACT_TO_PTAP = 0.235  # licon.9 with psdm.5a
 PFET_NWELL_ENCLOSURE = 0.18
+GENERATOR_NWELL_OVER_CONTACT = 0.015  # the generator's n-well beyond the poly of a contact, as it draws it
 NTAP_NWELL_ENCLOSURE = 0.18
 CAP_SHIFT = 0.73  # the generator centres the plate and its contact strip together
 CAP_STRIP = 1.66  # bottom plate beyond the MIM on the contact side
@@ -475,6 +476,14 @@ class Placer:
             boxes.append(Rect.around(device.x, device.origin_y, well_x, well_y))
         return boxes
 
+    def generator_nwell(self, device):
+        """The n-well that the generator draws around an unguarded PMOS: 0.18 um beyond its diffusion and its poly,
+        and 0.015 um beyond a poly contact."""
+        top = device.reach(1) + (GENERATOR_NWELL_OVER_CONTACT if device.top else PFET_NWELL_ENCLOSURE)
+        bottom = device.reach(-1) + (GENERATOR_NWELL_OVER_CONTACT if device.bottom else PFET_NWELL_ENCLOSURE)
+        half = device.diff_half_length + PFET_NWELL_ENCLOSURE
+        return Rect(device.x - half, device.y - bottom, device.x + half, device.y + top)
+
     def extent(self, device):
         return Rect(device.x - device.diff_half_length, device.y - device.reach(-1), device.x + device.diff_half_length,
                     device.y + device.reach(1))
@@ -515,7 +524,7 @@ class Placer:
             else:
                 nwell = Rect(nwell.x0, nwell.y0, nwell.x1, max(nwell.y1, island.box.y0 + RING))
         self.draw.paint("nwell", nwell)
-        well.classes = {"nwell": [nwell]}
+        well.classes = {"nwell": [nwell] + [self.generator_nwell(device) for device in well.mos]}
         well.box = Rect.cover([well.box, nwell])
 
     def draw_island(self, well):

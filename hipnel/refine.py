@@ -37,11 +37,16 @@ FIRST_RADIUS = 0.25
 LAST_RADIUS = 0.005
 NO_EDGE_NS = 50.0           # the transient bench's half-period: the delay of an OUT edge that never comes
 LOW_VDD_ROW = "low_vdd_switching"
-# The stress bench starts each edge from BOOT and N1 at leaked levels as well, which forward-biases the junctions
-# further than the loop's transient does: 0.271 V against 0.229 V at ss_cold for the first cut, and 0.322 V against
-# 0.300 V at ff_hot for the first search without this margin (both on the schematic). The loop holds its transient's
-# forward bias this far inside the design margin; the power-up peak of N1 runs in the loop itself.
-FORWARD_MARGIN_V = 0.05
+# The stress bench starts each edge from BOOT and N1 at leaked levels as well, which forward-biased the junctions
+# further than the loop's transient did on the schematic: 0.271 V against 0.229 V at ss_cold for the first cut, and
+# 0.322 V against 0.300 V at ff_hot for the first search. On the extraction of the switch with its deep n-well on VSS
+# and its tracks apart (doc/junction_trials.md, trial 7), the loop's transient read 0.245 V at ss_cold and 0.250 V at
+# ff_hot against 0.246 V and 0.249 V from the stress bench on a layout of the same floorplan (trial 3); a first
+# refinement run from there with a margin of 0.05 V found no point within its bounds in 75 points, before it was
+# stopped, and the forward bias at ss_cold (0.2446 V) was the least margin of 38 of them. The loop holds its transient's
+# forward bias this far inside the design margin, and the round's check after extraction holds the stress bench to the
+# margin itself; the power-up peak of N1 runs in the loop.
+FORWARD_MARGIN_V = 0.01
 # The loop runs the 1.3 V point at ss_cold without mismatch. The 40 samples of the sign-off at a1d4691 spread their
 # slower edge from 8.69 to 10.87 ns, and the design review (E4) gives their delay to VSS a mean of 9.55 ns, so the
 # slowest lay about 1.3 ns above the mean; the loop holds the nominal edge 1.2 ns inside the margin on the slowest.
@@ -149,11 +154,12 @@ VARIABLES = (
     # requirement, not the energy, set its width.
     Variable("driver_scale", "MN5 and MP3 widths over their first cut", 0.5, 3.0, CELL, ("mn5", "mp3"), "scale"),
     Variable("load_scale", "stage node load width over its first cut", 0.25, 2.0, CELL, ("load",), "scale"),
-    Variable("cboost_side", "Cboost's side (um)", 6.0, 12.0, bootstrap.CELL, ("cboost",), "side"),
+    # The bottom plate reaches up to N2's track, the channel's top one, only from a side of 9 um.
+    Variable("cboost_side", "Cboost's side (um)", 9.0, 12.0, bootstrap.CELL, ("cboost",), "side"),
     Variable("chain_strength", "the delay chain's second inverter, first-cut length over length", 0.75, 2.0,
              bootstrap.CELL, ("inv2p", "inv2n"), "strength"),
     # The third inverter's PMOS charges N2, and with it Cboost, after a hold (design review, E5).
-    Variable("inv3p_scale", "the delay chain's third PMOS width over its first cut", 0.5, 3.0, bootstrap.CELL,
+    Variable("inv3p_scale", "the delay chain's third PMOS width over its first cut", 0.5, 5.0, bootstrap.CELL,
              ("inv3p",), "scale"),
     # A load on N2 holds N2, and with it N1, down while VDD ramps, and costs energy and delay (design review, E6).
     Variable("n2_load", "width (um) of N2's MOS capacitor to VSS, none below 0.42", 0.0, 6.0, bootstrap.CELL,

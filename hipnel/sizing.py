@@ -12,9 +12,11 @@ class SizingError(Exception):
 # FIRST CUT OF THE SWITCH (um)
 # N2 follows IN through three inverters. It must fall only once BOOT has discharged below MN2's threshold, and it
 # must rise early enough to lift N1 back towards VSS, which releases MN1 so that MP1 and MP2 can precharge BOOT,
-# but slowly enough that BOOT stays ahead of N1. Each inverter drives a gate several times its own half gate
-# capacitance, because a long device driven by a 100 ps edge couples the edge into its drain and forward-biases
-# that junction. The wide third NMOS also holds N2, and with it N1, near VSS while VDD ramps up at power-up.
+# but slowly enough that BOOT stays ahead of N1. The first inverter and the second PMOS are short: the channel charge
+# of a long first inverter, driven by a 100 ps edge of IN, kicked its drain 0.33 V below VSS after extraction (design
+# review, E3). The third PMOS charges all of Cboost after a hold within a half-period at 1.3 V and sf, -40 C, and is
+# not short, because a short one follows VDD's ramp at power-up and lifts N1 through Cboost (design review, E5 and E6).
+# The wide third NMOS also holds N2, and with it N1, near VSS while VDD ramps up at power-up.
 # MP1 is long enough that its leakage cannot lift a held BOOT and N1 towards forward bias, and small enough that
 # IN's edge does not push node X above VDD through its gate.
 SWITCH = {
@@ -22,11 +24,11 @@ SWITCH = {
     "mp2": ("pfet_g5v0d10v5", 3.0, 0.5),
     "mn1": ("nfet_g5v0d10v5", 1.0, 0.5),
     "mn2": ("nfet_01v8", 2.0, 0.15),
-    "inv1p": ("pfet_01v8", 0.42, 0.5),
-    "inv1n": ("nfet_01v8", 0.42, 0.5),
-    "inv2p": ("pfet_01v8", 0.42, 0.75),
+    "inv1p": ("pfet_01v8", 0.42, 0.25),
+    "inv1n": ("nfet_01v8", 0.42, 0.25),
+    "inv2p": ("pfet_01v8", 0.42, 0.42),
     "inv2n": ("nfet_01v8", 0.42, 1.0),
-    "inv3p": ("pfet_01v8", 0.84, 0.5),
+    "inv3p": ("pfet_01v8", 0.84, 0.35),
     "inv3n": ("nfet_01v8", 4.0, 0.35),
 }
 

@@ -25,7 +25,7 @@ def merged_table(case, folder):
 
 def island_diode(table):
     width, height = design.island(bootstrap.CELL, table)
-    return f"XPW n1 vdd {JUNCTION} area={width * height:g} perim={2 * (width + height):g}"
+    return f"XPW n1 {design.deep_nwell(bootstrap.CELL)} {JUNCTION} area={width * height:g} perim={2 * (width + height):g}"
 
 
 def schematic(inside=()):

@@ -175,3 +175,34 @@ def test_post_script_without_a_log_fails(tmp_path):
 def test_post_script_without_its_table_fails(tmp_path, table):
     done = run_post(tmp_path, "boot_low_v = -1.3\nboot_start_v = 0.12\nn1_start_v = 0.05\n", table=table)
     assert done.returncode != 0 and ("usage" in done.stderr or "nosuchtable" in done.stderr)
+
+
+# THE DEEP N-WELL'S TIE, READ FROM THE FLOORPLAN
+def island_floorplan(folder, ring, islands=1):
+    wells = "".join(f'[[well]]\nname = "island{index}"\nkind = "island"\nring = "{ring}"\n\n' for index in range(islands))
+    (folder / "hipnel_bootsw.toml").write_text(f'cell = "hipnel_bootsw"\n\n{wells}')
+    return folder
+
+
+@pytest.mark.parametrize("ring, level", [("vdd", 1.5), ("vss", 0.0)])
+def test_deep_nwell_level_follows_the_ring(tmp_path, ring, level):
+    assert design.deep_nwell_level(bootstrap.CELL, 1.5, island_floorplan(tmp_path, ring)) == level
+
+
+@pytest.mark.parametrize("ring, islands", [("vnn", 1), ("vss", 0), ("vss", 2)])
+def test_deep_nwell_on_another_net_or_island_count_fails(tmp_path, ring, islands):
+    with pytest.raises(design.DesignError, match="island"):
+        design.deep_nwell(bootstrap.CELL, island_floorplan(tmp_path, ring, islands))
+
+
+def test_deep_nwell_without_a_floorplan_fails(tmp_path):
+    with pytest.raises(design.DesignError, match="hipnel_bootsw.toml"):
+        design.deep_nwell(bootstrap.CELL, tmp_path)
+
+
+def test_cppw_is_larger_with_the_deep_nwell_at_vss():
+    """At less reverse bias the junction holds more charge per volt: the deep n-well at VSS gives a larger Cppw
+    over the same swing of N1 than at VDD."""
+    junction = kit.junction("tt")
+    assert bootstrap.cppw(junction, 20, 18, 27, 0.0, 0.0, -1.25) > bootstrap.cppw(junction, 20, 18, 27, 1.5, 0.0,
+                                                                                   -1.25)

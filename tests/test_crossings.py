@@ -249,7 +249,8 @@ def test_a_delay_of_the_document_against_a_crossing_detection_on_the_raw_file(tm
     """One crossing of the committed document run again through signoff sim on the extracted shifter, and both of
     its delays found on the raw file by the project's own crossing detection, to 2 ps: the two edges lie 0.5 ns or
     more apart, so a swapped edge or a cycle read as the other shows."""
-    name, vdd = "ss_m40_capl_1v5", 1.5
+    # the crossing of the committed document whose two edges lie furthest apart (0.98 ns)
+    name, vdd = "sf_m40_caph_1v3", 1.3
     row = committed_rows()[name]
     out = tmp_path / "run"
     command = ["signoff", "sim", "signoff/crossings.toml", "transient", "--corner", name, "--at", f"vdd={vdd:g}",

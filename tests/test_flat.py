@@ -23,8 +23,11 @@ def test_each_switch_is_flattened_under_the_extraction_names():
     text = schematic()
     cards = flat.stress.subcircuits(text)[design.SHIFTER].cards
     names = [card.split()[0] for card in cards]
-    # 11 devices in each of the two switches and 15 of the shifter's own
-    assert len(names) == 2 * 11 + 15 and len(set(names)) == len(names)
+    # the switch's devices in each of the two switches (11, and N2's load where the table has it) and 15 of the
+    # shifter's own
+    switch = len(design.devices("hipnel_bootsw", design.TABLE))
+    assert switch in (11, 12)
+    assert len(names) == 2 * switch + 15 and len(set(names)) == len(names)
     mn2 = next(card for card in cards if card.startswith("xboot2_xmn2 "))
     assert mn2.split()[1:5] == ["xboot2_n1", "boot2", "vss", "xboot2_n1"]
     inverter = next(card for card in cards if card.startswith("xboot2_xinv1n "))

@@ -3,6 +3,7 @@ import shutil
 import pytest
 
 import finger_case
+import klayout.db as db
 from hipnel import ROOT, design, layout, placer, spice
 from hipnel.geometry import LayoutError, Rect
 
@@ -42,8 +43,8 @@ def test_well_too_near_the_island_fails(tmp_path, x, fails):
 
 def test_crossing_tracks_fail_with_their_nets(tmp_path):
     with pytest.raises(LayoutError, match="wires too close: .*(x|boot|in|d1|d2|n2).* on metal1"):
-        plan_with(tmp_path, 'tracks = ["vdd", "n1", "vss", "boot", "in", "d1", "d2", "n2", "x"]',
-                  'tracks = ["x", "n2", "d2", "d1", "in", "boot", "vss", "n1", "vdd"]')
+        plan_with(tmp_path, 'tracks = ["n1", "d1", "vss", "boot", "x", "in", "d2", "vdd", "n2"]',
+                  'tracks = ["n2", "vdd", "d2", "in", "x", "boot", "vss", "d1", "n1"]')
 
 
 def test_track_that_misses_the_capacitor_fails(tmp_path):
@@ -82,8 +83,12 @@ def test_device_in_a_well_of_the_wrong_kind_fails(tmp_path):
 
 
 def test_net_without_a_track_fails(tmp_path):
+    # the PMOS row is lifted by one track's pitch more, so that it keeps its distance from the deep n-well
+    floorplans = floorplan_with(tmp_path, '"boot", "x", "in"', '"boot", "in"')
+    text = (floorplans / f"{CELL}.toml").read_text().replace("lift = 1.3\n", "lift = 2.0\n")
+    (floorplans / f"{CELL}.toml").write_text(text)
     with pytest.raises(LayoutError, match="mp1.d is on net x, which has no track in channel chain"):
-        plan_with(tmp_path, '"n2", "x"]', '"n2"]')
+        layout.plan(CELL, floorplans=floorplans)
 
 
 @pytest.mark.parametrize("old, new, says", [
@@ -280,3 +285,42 @@ def test_instance_missing_from_the_schematic_fails(tmp_path, switch):
     (folder / f"{SHIFTER}.toml").write_text(text)
     with pytest.raises(LayoutError, match="instance boot3 is not in the schematic"):
         layout.plan(SHIFTER, floorplans=folder, subcells={CELL: cell})
+
+
+# THE GENERATOR'S OWN N-WELL
+def test_placer_reads_the_generators_nwell_as_drawn():
+    """The placer's model of the n-well that the kit's generator draws around each unguarded PMOS, against that
+    n-well in the built switch's GDS, read with KLayout, for every such device of the switch."""
+    floorplan = placer.load(CELL)
+    found = placer.Placer(floorplan, placer.connections(spice.schematics(design.TABLE), CELL), design.TABLE)
+    found.realise()
+    gds = ROOT / "build" / "gds" / f"{CELL}.gds"
+    assert gds.is_file(), f"{gds}: build the layouts first (make layout)"
+    drawn = db.Layout()
+    drawn.read(str(gds))
+    top = drawn.cell(CELL)
+    nwell = drawn.layer(64, 20)
+    placed = {}
+    for instance in top.each_inst():
+        if instance.cell.name.startswith("sky130_fd_pr__pfet_01v8"):
+            box = db.Region(instance.cell.begin_shapes_rec(nwell)).bbox().transformed(instance.trans)
+            placed[(round(instance.trans.disp.x), round(instance.trans.disp.y))] = [
+                value * drawn.dbu for value in (box.left, box.bottom, box.right, box.top)]
+    devices = [device for well in found.wells.values() for device in well.mos if device.pmos and not device.thick]
+    assert len(devices) == len(placed) >= 4
+    for device in devices:
+        key = (round(device.x / drawn.dbu), round(device.origin_y / drawn.dbu))
+        assert key in placed, f"{device.name}: no PMOS drawn at ({device.x}, {device.origin_y})"
+        model = found.generator_nwell(device)
+        assert [model.x0, model.y0, model.x1, model.y1] == pytest.approx(placed[key], abs=0.006), device.name
+
+
+@pytest.mark.parametrize("lift, fails", [("1.3", False), ("1.25", True)])
+def test_pmos_well_too_near_the_deep_nwell_on_vss_fails(tmp_path, lift, fails):
+    """The PMOS n-well on VDD keeps 4.5 um from the island's deep n-well on VSS, the generator's n-well included."""
+    change = ("lift = 1.3\n", f"lift = {lift}\n")
+    if fails:
+        with pytest.raises(LayoutError, match="well island's dnwell is 4.455 um from well pmos's nwell, where 4.5"):
+            plan_with(tmp_path, *change)
+    else:
+        plan_with(tmp_path, *change)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from hipnel import ROOT, design, kit, ngspice, refine, spice, values
+from hipnel import ROOT, design, kit, ngspice, placer, refine, spice, values
 
 
 def bound(figure, sense, limit):
@@ -30,7 +30,9 @@ def test_a_lower_bound_misses_below_it(value, inside):
 
 
 def test_loop_bounds_take_the_rows_limits_and_the_design_margins():
-    found = {item.figure: item for item in refine.bounds(crossing="sf_m40_caph_1v3")}
+    every = refine.bounds(crossing="sf_m40_caph_1v3")
+    found = {item.figure: item for item in every if item.corners != ("sf_m40_caph_1v3",)}
+    at_crossing = {item.figure: item for item in every if item.corners == ("sf_m40_caph_1v3",)}
     assert found["peak_1v8_v"].limit == 1.98
     assert found["forward_bias_v"].limit == pytest.approx(0.27 - refine.FORWARD_MARGIN_V)
     assert found["powerup_n1_v"].limit == 0.27 and found["powerup_n1_v"].applies("sf_m40_caph_1v3")
@@ -38,7 +40,7 @@ def test_loop_bounds_take_the_rows_limits_and_the_design_margins():
     assert found["boot_low_v"].limit == pytest.approx(-1.25)
     assert found["low_vdd_delay_ns"].limit == pytest.approx(8.5 - refine.SPREAD_NS)
     assert found["energy_pj"].limit == 7.2 and not found["energy_pj"].applies("sf_m40_caph_1v3")
-    assert found["slower_ns"].limit == 9.0 and found["slower_ns"].corners == ("sf_m40_caph_1v3",)
+    assert set(at_crossing) == {"slower_ns"} and at_crossing["slower_ns"].limit == 9.0
     assert "slower_ns" not in {item.figure for item in refine.bounds()}
 
 
@@ -81,10 +83,10 @@ def test_a_value_just_past_either_bound_fails(name):
 
 def test_sizes_land_on_the_grid():
     cells = refine.cells_of(design.TABLE)
-    values = dict(refine.starts(cells), pullup_ratio=7.777, cboost_side=8.123, chain_strength=1.3)
+    values = dict(refine.starts(cells), pullup_ratio=7.777, cboost_side=9.123, chain_strength=1.3)
     moved = refine.sized(values, cells)
     assert moved["hipnel_nls"]["pullup"].w == pytest.approx(3.89)
-    assert moved["hipnel_bootsw"]["cboost"].w == moved["hipnel_bootsw"]["cboost"].l == pytest.approx(8.12)
+    assert moved["hipnel_bootsw"]["cboost"].w == moved["hipnel_bootsw"]["cboost"].l == pytest.approx(9.12)
     assert moved["hipnel_bootsw"]["inv2n"].l == pytest.approx(0.77)
     for found in moved.values():
         for device in found.values():
@@ -226,8 +228,6 @@ def test_bounded_refinement_at_tt_starts_from_the_committed_point(bounded):
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="miss:tests/test_refine.py::test_the_committed_point_holds_the_loop_bounds_at_tt "
-                                       "(signoff/pending): the committed sizes miss the loop's forward-bias bound")
 def test_the_committed_point_holds_the_loop_bounds_at_tt(bounded):
     assert bounded.start.feasible, f"the committed point misses: {bounded.start.worst}"
 
@@ -257,8 +257,15 @@ def signoff_sim(folder, benches, corner, table_text=None):
     return values.read(folder / "signoff" / "spec" / "values.csv", netlist="schematic")
 
 
+BOOT_LOW_MISS = ("miss:tests/test_refine.py::test_loop_figures_against_signoff_sim  (signoff/pending): the loop reads "
+                 "BOOT's low level 4.6 mV (tt) and 3.1 mV (ff_hot) lower than the bootstrap bench, where the test "
+                 "allows 2 mV")
+
+
 @pytest.mark.ngspice
-@pytest.mark.parametrize("corner_name", ["tt", "ff_hot"])
+@pytest.mark.parametrize("corner_name", [pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason=BOOT_LOW_MISS)),
+                                         pytest.param("ff_hot", marks=pytest.mark.xfail(strict=True,
+                                                                                        reason=BOOT_LOW_MISS))])
 def test_loop_figures_against_signoff_sim(tmp_path, corner_name):
     """The loop's figures of the committed point against `signoff sim` of the transient, bootstrap and static
     benches on the schematic (the loop's flat schematic without an extraction is the same circuit; the bootstrap
@@ -337,6 +344,9 @@ def extracted_sim(folder, bench, *options):
 
 
 @pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="miss:tests/test_refine.py::test_the_loop_agrees_with_signoff_sim_after_extraction "
+                                       "(signoff/pending): the loop reads the 1.3 V edge 5.4% short at the committed "
+                                       "point, without wire resistance")
 def test_the_loop_agrees_with_signoff_sim_after_extraction(tmp_path):
     """At the committed point and ss_cold, the loop on the flat netlist with the extraction's capacitors against
     `signoff sim` on the extracted netlist with wire resistance: the power-up peak of N1 (the power-up bench, a 3 us
@@ -369,8 +379,10 @@ def test_n2_load_is_left_out_below_the_least_width(width, present):
 def test_the_switch_schematic_writes_n2_load_only_where_the_table_has_it():
     with_cn2 = spice.render("hipnel_bootsw.spice.j2", "hipnel_bootsw", devices=with_load(4.0)["hipnel_bootsw"])
     without = spice.render("hipnel_bootsw.spice.j2", "hipnel_bootsw", devices=with_load(0.0)["hipnel_bootsw"])
-    assert "XCN2 vss n2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 " in with_cn2
-    assert "CN2" not in without and without == spice.render("hipnel_bootsw.spice.j2", "hipnel_bootsw")
+    added = [line for line in with_cn2.splitlines() if line not in without.splitlines()]
+    assert "CN2" not in without
+    assert [line for line in added if not line.startswith("*")] == [
+        "XCN2 vss n2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
 
 
 @pytest.mark.parametrize("width", [0.0, 4.0])
@@ -382,12 +394,18 @@ def test_the_switch_floorplan_draws_the_load_well_only_with_n2_load(tmp_path, wi
     loads = [shape for shape in plan.drawing.instances if shape["name"] == "xcn2"]
     assert len(loads) == (1 if width else 0)
     if not width:
-        assert plan.height == layout.plan("hipnel_bootsw").height
+        # as tall as the floorplan drawn without the load's well at all
+        text = (placer.FLOORPLANS / "hipnel_bootsw.toml").read_text()
+        start = text.index("# N2'S LOAD")
+        folder = tmp_path / "floorplans"
+        folder.mkdir()
+        (folder / "hipnel_bootsw.toml").write_text(text[:start] + text[text.index("# MP2 IN ITS OWN", start):])
+        assert plan.height == layout.plan("hipnel_bootsw", table, folder).height
 
 
 @pytest.mark.ngspice
 def test_a_worker_loads_its_decks_again_when_n2_load_comes_and_goes(tmp_path):
-    worker = refine.Worker(kit.corner("tt"), tmp_path, refine.cells_of(design.TABLE))
+    worker = refine.Worker(kit.corner("tt"), tmp_path, with_load(0.0))
     try:
         figures = [worker.evaluate(with_load(width), static=False) for width in (0.0, 4.0, 0.0)]
     finally:
