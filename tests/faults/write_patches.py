@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[2]
 TABLE = "design/hipnel_nls.toml"
 TEMPLATE = "templates/hipnel_nls.spice.j2"
 FLOORPLAN = "floorplans/hipnel_nls.toml"
+SWITCH_FLOORPLAN = "floorplans/hipnel_bootsw.toml"
 NOTE = "Written by tests/faults/write_patches.py from the committed files; run it again after the table changes."
 
 
@@ -55,8 +56,12 @@ def faults():
         "mn1_thin_oxide": (
             "Deliberate test bug: MN1 of both switches as a 1.8 V device in the device table, so the\n"
             "schematic and the layout both carry a thin gate oxide between IN and the boosted N1. The row\n"
-            "stress_1v8 must fail.",
-            {TABLE: [('[hipnel_bootsw.mn1]\nmodel = "nfet_g5v0d10v5"\n', '[hipnel_bootsw.mn1]\nmodel = "nfet_01v8"\n')]}),
+            "stress_1v8 must fail. The switch's floorplan moves D1's track above BOOT's and VDD's below VSS's,\n"
+            "because the thin device's narrower columns leave D1's drop from the PMOS row 0.135 um from\n"
+            "MN1's drain, where the placer needs 0.14 um.",
+            {TABLE: [('[hipnel_bootsw.mn1]\nmodel = "nfet_g5v0d10v5"\n', '[hipnel_bootsw.mn1]\nmodel = "nfet_01v8"\n')],
+             SWITCH_FLOORPLAN: [('tracks = ["n1", "d1", "vss", "boot", "x", "in", "d2", "vdd", "n2"]',
+                                 'tracks = ["n1", "vdd", "vss", "boot", "d1", "x", "in", "d2", "n2"]')]}),
         "mn6_removed": (
             "Deliberate test bug: MN6 removed from the shifter, its entry dropped from the device table, its\n"
             "line from the schematic template and its place from the floorplan, so nothing drives OUT to VSS\n"
