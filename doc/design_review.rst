@@ -471,6 +471,12 @@ Found while building the shifter
      - ``make refine`` starts from the committed device table, the previous refinement. From there 79
        candidate points found one (``design/refinement_report.txt``).
      - ``design/refinement_report.txt``.
+   * - 30
+     - At ss_cold a short IN pulse or slow IN edge leaves Cboost short of charge, and OUT stays at the wrong
+       rail, drawing current from VNN.
+     - medium
+     - Not fixed. The README's opening requires IN held 50 ns per level.
+     - none
 
 Cases of the fourth review
 --------------------------
