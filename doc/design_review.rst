@@ -475,7 +475,7 @@ Found while building the shifter
      - At ss_cold a short IN pulse or slow IN edge leaves Cboost short of charge, and OUT stays at the wrong
        rail, drawing current from VNN.
      - medium
-     - Not fixed. The README's opening requires IN held 50 ns per level.
+     - Not fixed. The README's opening gives the IN timing required.
      - none
 
 Cases of the fourth review

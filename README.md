@@ -5,9 +5,9 @@ swings from VSS to VDD (1.5 V), into OUT, which swings from VNN (-3.3 V) to VSS,
 when the charge pump stops and VNN collapses. Two bootstrapping switches drive the gates of the stage pull-ups
 about VDD below VSS, so the pull-ups win against the cross-coupled pull-downs at low VDD. IN must come from a logic
 gate of the VDD domain and hold each level for at least 50 ns, as in the benches, which drive it with 100 ps edges.
-At ss_cold a shorter IN pulse or a slower IN edge can leave a switch's Cboost short of charge when its edge comes,
-and OUT then stays at the wrong rail, drawing far more than the static current from VNN, until IN next holds a level
-that long. A 4:1 mux in the VNN domain, driven by four shifters, follows.
+At ss_cold a shorter IN pulse or a slower IN edge can leave a switch's boost capacitor short of charge when its edge
+comes, and OUT then stays at the wrong rail, drawing far more than the static current from VNN, until IN next holds
+a level that long. A 4:1 mux in the VNN domain, driven by four shifters, follows.
 
 The package writes the schematics from Jinja2 templates and a device table, runs ngspice on the kit's models,
 writes Magic Tcl for the layouts, and hands the result to `signoff`.
